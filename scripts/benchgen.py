@@ -1,0 +1,183 @@
+"""Shared pieces of the macro testbenches: stimulus, buffers, loads and initial state."""
+
+from dataclasses import dataclass, field
+
+BITS = 8
+ROWS = 32
+COLUMNS = 4
+FAR_ROW = ROWS - 1
+FAR_BIT = BITS - 1
+ADDRESS_BITS = 7
+
+EDGE_NS = 0.1
+INPUT_DELAY_NS = 0.5
+
+# instance and node names inside the blocks, for .ic and probes
+CELL_IN_COLUMN = "xcell{row}"
+CELL_IN_LITE = "xcell"
+LATCH_STATE = ("q", "qb")
+SENSE_STATE = ("xsense.q", "xsense.qb")
+CONTROL_LATCHES = ("xlatch_ce", "xlatch_we")
+
+INCLUDES = [
+    "../circuits/hacsa_periph.sp",
+    "../circuits/hacsa_column.sp",
+    "../circuits/hacsa_row_decoder.sp",
+    "../circuits/hacsa_macro.sp",
+]
+STANDARD_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+@dataclass
+class Cycle:
+    ce: int
+    we: int
+    address: int
+    data: int
+    checked: int = 0  # bits of Q that this read must return
+
+
+def row_of(address):
+    return address >> 2
+
+
+def column_of(address):
+    return address & 3
+
+
+def checkerboard(address, inverse=False):
+    """Physical checkerboard: each bit is the parity of its row and physical column."""
+    word = 0
+    for bit in range(BITS):
+        value = (row_of(address) + COLUMNS * bit + column_of(address)) % 2
+        word |= (value ^ int(inverse)) << bit
+    return word
+
+
+@dataclass
+class Bench:
+    title: str
+    high_ns: float
+    low_ns: float
+    first_rise_ns: float = 3.0
+    cycles: list = field(default_factory=list)
+    cells: dict = field(default_factory=dict)  # (bit, column, row) -> stored value at t = 0
+    q_start: int = 0
+
+    @property
+    def period_ns(self):
+        return self.high_ns + self.low_ns
+
+    def rise_ns(self, k):
+        return self.first_rise_ns + k * self.period_ns
+
+    def fall_ns(self, k):
+        return self.rise_ns(k) + self.high_ns
+
+    @property
+    def stop_ns(self):
+        return self.rise_ns(len(self.cycles))
+
+    def _pwl(self, values):
+        points = [(0.0, values[0])]
+        for k in range(1, len(values)):
+            if values[k] != values[k - 1]:
+                start = self.rise_ns(k - 1) + INPUT_DELAY_NS
+                points.append((start, values[k - 1]))
+                points.append((start + EDGE_NS, values[k]))
+        text = " ".join(f"{t:.3f}n {'{vdd}' if v else '0'}" for t, v in points)
+        return f"pwl({text})"
+
+    def _clock(self):
+        points = [(0.0, 0)]
+        for k in range(len(self.cycles)):
+            rise = self.rise_ns(k) - EDGE_NS / 2
+            fall = self.fall_ns(k) - EDGE_NS / 2
+            points += [(rise, 0), (rise + EDGE_NS, 1), (fall, 1), (fall + EDGE_NS, 0)]
+        text = " ".join(f"{t:.3f}n {'{vdd}' if v else '0'}" for t, v in points)
+        return f"pwl({text})"
+
+    def ic_nodes(self):
+        """Every node that is set with .ic, with its level (1 = VDD)."""
+        nodes = []
+        for (bit, column, row), value in sorted(self.cells.items()):
+            if bit == FAR_BIT:
+                cell = f"xm.xcolumn{bit}_{column}.{CELL_IN_COLUMN.format(row=row)}"
+            else:
+                cell = f"xm.xcolumn{bit}_{column}.{CELL_IN_LITE}"
+            nodes += [(f"{cell}.q", value), (f"{cell}.qb", 1 - value)]
+        first = self.cycles[0]
+        for i in range(ADDRESS_BITS):
+            value = (first.address >> i) & 1
+            nodes += [(f"xm.xlatch_a{i}.{LATCH_STATE[0]}", value),
+                      (f"xm.xlatch_a{i}.{LATCH_STATE[1]}", 1 - value)]
+        for i in range(BITS):
+            value = (first.data >> i) & 1
+            nodes += [(f"xm.xlatch_d{i}.{LATCH_STATE[0]}", value),
+                      (f"xm.xlatch_d{i}.{LATCH_STATE[1]}", 1 - value)]
+        for latch, value in zip(CONTROL_LATCHES, (first.ce, first.we)):
+            nodes += [(f"xm.xcontrol.{latch}.{LATCH_STATE[0]}", value),
+                      (f"xm.xcontrol.{latch}.{LATCH_STATE[1]}", 1 - value)]
+        for i in range(BITS):
+            value = (self.q_start >> i) & 1
+            nodes += [(f"xm.xperiph{i}.{SENSE_STATE[0]}", value),
+                      (f"xm.xperiph{i}.{SENSE_STATE[1]}", 1 - value)]
+        return nodes
+
+    def netlist(self):
+        out = [f"* {self.title}"]
+        for path in INCLUDES:
+            out.append(f".include {path}")
+        out.append(f".include {STANDARD_CELLS}")
+        out.append("")
+        out.append("* supplies: the macro's own, and the bench's buffers and loads")
+        out.append("vmacro vdd_macro 0 {vdd}")
+        out.append("vbench vdd_bench 0 {vdd}")
+        out.append("")
+        out.append("* inputs through kit buffers, 100 ps source edges")
+        out.append(f"vclk clk_source 0 {self._clock()}")
+        out.append("xbuffer_clk clk_source 0 0 vdd_bench vdd_bench clk sky130_fd_sc_hd__clkbuf_4")
+        sources = {"ce": [c.ce for c in self.cycles], "we": [c.we for c in self.cycles]}
+        for i in range(ADDRESS_BITS):
+            sources[f"a{i}"] = [(c.address >> i) & 1 for c in self.cycles]
+        for i in range(BITS):
+            sources[f"d{i}"] = [(c.data >> i) & 1 for c in self.cycles]
+        for name, values in sources.items():
+            out.append(f"v{name} {name}_source 0 {self._pwl(values)}")
+            out.append(f"xbuffer_{name} {name}_source 0 0 vdd_bench vdd_bench {name} sky130_fd_sc_hd__buf_2")
+        out.append("")
+        out.append("* outputs: a flip-flop D pin and 10 fF of wire each")
+        for i in range(BITS):
+            out.append(f"xload_q{i} 0 q{i} 0 0 vdd_bench vdd_bench open_q{i} sky130_fd_sc_hd__dfxtp_1")
+            out.append(f"cwire_q{i} q{i} 0 10f")
+        out.append("")
+        pins = (["clk", "ce", "we"] + [f"a{i}" for i in range(ADDRESS_BITS)]
+                + [f"d{i}" for i in range(BITS)] + [f"q{i}" for i in range(BITS)])
+        out.append("xm " + " ".join(pins) + " vdd_macro 0 hacsa_macro")
+        out.append("")
+        out.append("* cells and latches start in a known state")
+        for node, value in self.ic_nodes():
+            out.append(f".ic v({node})={'{vdd}' if value else '0'}")
+        return out
+
+    def init_check(self, filename, index=2):
+        """Control lines that print every .ic node 100 ps into the run (the grid point `index`)."""
+        out = []
+        names = [node for node, _ in self.ic_nodes()]
+        chunk = 8
+        for start in range(0, len(names), chunk):
+            vectors = " ".join(f"v({n})[{index}]" for n in names[start:start + chunk])
+            redirect = ">" if start == 0 else ">>"
+            out.append(f"print time[{index}] {vectors} {redirect} {filename}")
+        return out
+
+    def init_count(self, counter, index):
+        """Control lines that add every .ic node not holding its level at the grid point `index`."""
+        out = []
+        for node, value in self.ic_nodes():
+            test = "<" if value else ">"
+            out += [f"if v({node})[{index}] {test} half", f"let {counter} = {counter} + 1", "end"]
+        return out
+
+    def ic_table(self):
+        return [{"node": node, "level": value} for node, value in self.ic_nodes()]
