@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-GENERATED := circuits/hacsa_macro.sp circuits/hacsa_row_decoder.sp \
+GENERATED := circuits/hacsa_macro.sp circuits/hacsa_column.sp circuits/hacsa_row_decoder.sp circuits/hacsa_array_load.sp \
 	benches/function.sp benches/function_plan.json benches/access.sp benches/power.sp
 
 .PHONY: all function generate check-generated unit test pending clean
@@ -16,6 +16,8 @@ function:
 
 generate:
 	$(PYTHON) scripts/gen_macro.py
+	$(PYTHON) scripts/gen_column.py
+	$(PYTHON) scripts/gen_array_load.py
 	$(PYTHON) scripts/gen_row_decoder.py
 	$(PYTHON) scripts/gen_function.py
 	$(PYTHON) scripts/gen_access.py

@@ -15,8 +15,8 @@ INPUT_DELAY_NS = 0.5
 # instance and node names inside the blocks, for .ic and probes
 CELL_IN_COLUMN = "xcell{row}"
 CELL_IN_LITE = "xcell"
-LATCH_STATE = ("q", "qb")
-SENSE_STATE = ("xsense.q", "xsense.qb")
+LATCH_STATE = ("stored", "stored_b")
+SENSE_STATE = ("xsense.stored", "xsense.stored_b")
 CONTROL_LATCHES = ("xlatch_ce", "xlatch_we")
 
 INCLUDES = [

@@ -1,0 +1,16 @@
+* Hacsa 6T bit cell
+.subckt hacsa_cell bl blb wl vdd vss
+
+* access devices
+xaccess_q bl wl q vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sets read current and write pull, l=0.2 for matching and hot leakage
+xaccess_qb blb wl qb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as xaccess_q
+
+* pull-downs
+xdown_q q qb vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.7 times the access device's W/L for read SNM, 0.15 um2 for matching
+xdown_qb qb q vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xdown_q
+
+* pull-ups
+xup_q q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow and long so the access device wins a write at slow nfet and fast pfet
+xup_qb qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xup_q
+
+.ends hacsa_cell
