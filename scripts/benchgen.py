@@ -10,6 +10,9 @@ FAR_BIT = BITS - 1
 ADDRESS_BITS = 7
 
 EDGE_NS = 0.1
+
+# ngspice caps its time step at the print step unless a larger maximum is given
+MAX_STEP_PS = 100
 INPUT_DELAY_NS = 0.5
 
 # instance and node names inside the blocks, for .ic and probes

@@ -54,7 +54,7 @@ def main():
                    f"xm.bl{bg.FAR_BIT}_{column}", f"xm.blb{bg.FAR_BIT}_{column}"]
     saved = probes + [node for node, _ in b.ic_nodes()]
 
-    control = [".control", f"tran {STEP_PS}p {b.stop_ns:.1f}n",
+    control = [".control", f"tran {STEP_PS}p {b.stop_ns:.1f}n 0 {bg.MAX_STEP_PS}p",
                "let half = v(vdd_macro)[0] / 2", "let read_errors = 0", "let init_errors = 0"]
     control += b.init_count("init_errors", index=int(round(100 / STEP_PS)))
 

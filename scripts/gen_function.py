@@ -78,7 +78,7 @@ def main():
     deck.insert(0, f"* {b.title}")
     deck += ["", ".options interp", ".save " + " ".join(f"v({n})" for n in saved), "",
              ".control", "set wr_singlescale", "set wr_vecnames",
-             f"tran {STEP_PS}p {b.stop_ns:.1f}n"]
+             f"tran {STEP_PS}p {b.stop_ns:.1f}n 0 {bg.MAX_STEP_PS}p"]
     deck += b.init_check("function_init.txt")
     deck += ["wrdata function_waves.txt " + " ".join(f"v({n})" for n in columns), ".endc", ".end"]
     with open("benches/function.sp", "w") as handle:

@@ -1,0 +1,65 @@
+* Hacsa StrongARM sense amplifier, SR latch and Q driver
+
+.subckt hacsa_sense_amp dl dlb sae q vdd vss
+* tail
+xtail1 tail sae vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 um in all for a 0.19 ns decision at tt
+xtail2 tail sae vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 um in all for a 0.19 ns decision at tt
+xtail3 tail sae vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 um in all for a 0.19 ns decision at tt
+xtail4 tail sae vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 um in all for a 0.19 ns decision at tt
+
+* input pair, four fingers a side for the common-centroid layout
+xin_dl1 x_dl dl tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 24/0.3 a side, 2.2 mV pair sigma
+xin_dl2 x_dl dl tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 24/0.3 a side, 2.2 mV pair sigma
+xin_dl3 x_dl dl tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 24/0.3 a side, 2.2 mV pair sigma
+xin_dl4 x_dl dl tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 24/0.3 a side, 2.2 mV pair sigma
+xin_dlb1 x_dlb dlb tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 24/0.3 a side, 2.2 mV pair sigma
+xin_dlb2 x_dlb dlb tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 24/0.3 a side, 2.2 mV pair sigma
+xin_dlb3 x_dlb dlb tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 24/0.3 a side, 2.2 mV pair sigma
+xin_dlb4 x_dlb dlb tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 24/0.3 a side, 2.2 mV pair sigma
+
+* cross-coupled latch
+* The nfets are low-Vt: at L = 0.15 they match as well as nfet_01v8 and keep regenerating at ss, cold.
+xlatch_n_dl1 sense_dl sense_dlb x_dl vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 24 um a side holds the latch share to 1.9 mV
+xlatch_n_dl2 sense_dl sense_dlb x_dl vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 24 um a side holds the latch share to 1.9 mV
+xlatch_n_dl3 sense_dl sense_dlb x_dl vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 24 um a side holds the latch share to 1.9 mV
+xlatch_n_dl4 sense_dl sense_dlb x_dl vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 24 um a side holds the latch share to 1.9 mV
+xlatch_n_dlb1 sense_dlb sense_dl x_dlb vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 24 um a side holds the latch share to 1.9 mV
+xlatch_n_dlb2 sense_dlb sense_dl x_dlb vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 24 um a side holds the latch share to 1.9 mV
+xlatch_n_dlb3 sense_dlb sense_dl x_dlb vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 24 um a side holds the latch share to 1.9 mV
+xlatch_n_dlb4 sense_dlb sense_dl x_dlb vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 24 um a side holds the latch share to 1.9 mV
+xlatch_p_dl1 sense_dl sense_dlb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ restores the high side, no offset weight
+xlatch_p_dl2 sense_dl sense_dlb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ restores the high side, no offset weight
+xlatch_p_dlb1 sense_dlb sense_dl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ restores the high side, no offset weight
+xlatch_p_dlb2 sense_dlb sense_dl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ restores the high side, no offset weight
+
+* precharge while sae is low
+xprecharge_sense_dl sense_dl sae vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ settles its node to VDD in the low phase
+xprecharge_sense_dlb sense_dlb sae vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ settles its node to VDD in the low phase
+xprecharge_x_dl x_dl sae vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ settles its node to VDD in the low phase
+xprecharge_x_dlb x_dlb sae vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ settles its node to VDD in the low phase
+
+* output buffers
+* The first inverter switches low, so the dip of the losing output never reaches the latch.
+xbuffer_p_set set sense_dl vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ weak pull-up puts the threshold near 0.6 V
+xbuffer_n_set set sense_dl vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak pull-up puts the threshold near 0.6 V
+xbuffer_p_set_b set_b set vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives one SR-latch input
+xbuffer_n_set_b set_b set vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives one SR-latch input
+xbuffer_p_reset reset sense_dlb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ weak pull-up puts the threshold near 0.6 V
+xbuffer_n_reset reset sense_dlb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak pull-up puts the threshold near 0.6 V
+xbuffer_p_reset_b reset_b reset vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives one SR-latch input
+xbuffer_n_reset_b reset_b reset vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives one SR-latch input
+
+* SR latch, stored is set by set_b low and cleared by reset_b low
+xset_p stored set_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ sets stored quickly
+xset_hold_p stored stored_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches the set device
+xset_hold_n stored stored_b set_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of two beats one pull-up
+xset_n set_mid set_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of two beats one pull-up
+xreset_p stored_b reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ sets stored_b quickly
+xreset_hold_p stored_b stored vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches the reset device
+xreset_hold_n stored_b stored reset_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of two beats one pull-up
+xreset_n reset_mid reset_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of two beats one pull-up
+
+* Q driver
+xq_p q stored_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ D pin and 10 fF, SA to Q within 0.25 ns at tt
+xq_n q stored_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ D pin and 10 fF, SA to Q within 0.25 ns at tt
+.ends hacsa_sense_amp
