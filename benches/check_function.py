@@ -45,7 +45,7 @@ def read_waves(path):
 
 
 def read_init(path):
-    """Lines 'v(node)[2] = value' printed by ngspice 100 ps into the run."""
+    """Lines 'v(node)[k] = value' printed by ngspice at the first time point 100 ps into the run."""
     values = {}
     try:
         with open(path) as handle:
@@ -56,7 +56,7 @@ def read_init(path):
                 name = name.strip()
                 if name.startswith("time"):
                     continue
-                if not name.endswith("[2]"):
+                if not name.endswith("[k]"):
                     raise BenchDataError(f"{path}: unexpected line {line.strip()!r}")
                 try:
                     values[name[:-3]] = float(value)

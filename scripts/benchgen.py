@@ -163,23 +163,30 @@ class Bench:
             out.append(f".ic v({node})={'{vdd}' if value else '0'}")
         return out
 
-    def init_check(self, filename, index=2):
-        """Control lines that print every .ic node 100 ps into the run (the grid point `index`)."""
+    @staticmethod
+    def init_index(after_ps=100):
+        """Control lines that set k to the first time point at least `after_ps` into the run.
+        The time steps are not uniform, because ngspice's interpolated output misbehaves once the
+        step may exceed the print step."""
+        return ["let k = 0", f"while time[k] < {after_ps}p", "let k = k + 1", "end"]
+
+    def init_check(self, filename):
+        """Control lines that print every .ic node at the time point k."""
         out = []
         names = [node for node, _ in self.ic_nodes()]
         chunk = 8
         for start in range(0, len(names), chunk):
-            vectors = " ".join(f"v({n})[{index}]" for n in names[start:start + chunk])
+            vectors = " ".join(f"v({n})[k]" for n in names[start:start + chunk])
             redirect = ">" if start == 0 else ">>"
-            out.append(f"print time[{index}] {vectors} {redirect} {filename}")
+            out.append(f"print time[k] {vectors} {redirect} {filename}")
         return out
 
-    def init_count(self, counter, index):
-        """Control lines that add every .ic node not holding its level at the grid point `index`."""
+    def init_count(self, counter):
+        """Control lines that add every .ic node not holding its level at the time point k."""
         out = []
         for node, value in self.ic_nodes():
             test = "<" if value else ">"
-            out += [f"if v({node})[{index}] {test} half", f"let {counter} = {counter} + 1", "end"]
+            out += [f"if v({node})[k] {test} half", f"let {counter} = {counter} + 1", "end"]
         return out
 
     def ic_table(self):

@@ -161,9 +161,9 @@ class ReadFiles(unittest.TestCase):
                 for i in range(waves["time"].size):
                     handle.write(" ".join(f"{waves[n][i]:.6e}" for n in names) + "\n")
             with open(os.path.join(folder, "function_init.txt"), "w") as handle:
-                handle.write("time[2] = 1.000000e-10\n")
+                handle.write("time[k] = 1.000000e-10\n")
                 for name, value in ideal_init(plan).items():
-                    handle.write(f"{name}[2] = {value:.6e}\n")
+                    handle.write(f"{name}[k] = {value:.6e}\n")
             result = subprocess.run(
                 [sys.executable, os.path.join(HERE, "..", "benches", "check_function.py"),
                  os.path.join(CASES, "function_small_plan.json")],
