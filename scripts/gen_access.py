@@ -70,7 +70,7 @@ def main():
         ]
 
     # reads: CLK pin 50% to Q 50%, and the split at SAE 50%
-    control += ["let access_ns = 0", "let split_mv = 1e3", "let precharge_mv = 0", "let droop_mv = 0"]
+    control += ["let access_ns = 0", "let split_mv = 1e6", "let precharge_mv = 0", "let droop_mv = 0"]
     expected = {}
     reads = [k for k, c in enumerate(b.cycles) if c.ce and not c.we]
     stored = {}
