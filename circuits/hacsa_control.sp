@@ -86,9 +86,7 @@ xn_read read read_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 * Strobe setting: one line a stage, and the last stage drives read_late.
 xstrobe1 read strobe1 vdd vss hacsa_strobe_stage
 xstrobe2 strobe1 strobe2 vdd vss hacsa_strobe_stage
-xstrobe3 strobe2 strobe3 vdd vss hacsa_strobe_stage
-xstrobe4 strobe3 strobe4 vdd vss hacsa_strobe_stage
-xstrobe5 strobe4 read_late vdd vss hacsa_strobe_stage
+xstrobe3 strobe2 read_late vdd vss hacsa_strobe_stage
 
 xn_strobe_late strobe_b read_late strobe_n vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 2-stack into 25 fF of gates
 xn_strobe_read strobe_n read vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as the stack top
