@@ -31,7 +31,43 @@ and D; Q holds through write and idle cycles.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one run: `.ci/run` in a clean clone of commit 62c8b86 on
+2026-12-25, on this 8-core machine (`signoff run signoff/hacsa.toml`, schematic netlists, no layout
+extracted yet). Each is the worst over the corners and samples that the row runs. That run ended in
+SIGNOFF FAIL for one reason only: signoff/pending still held a row for the stretch goal
+model_fail_stretch, which signoff does not count as a failure; the row was taken off the list, and
+every other row below was judged as shown.
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| function_tt: bits read wrong, typical | at most 0 | 0 | tt | met |
+| function: bits read wrong, every corner | at most 0 | 0 | all five corners | met |
+| offset_sigma: SA input offset sigma, untrimmed | at most 6 mV | 3.31 mV | sf, 40 samples | met |
+| offset_sigma_stretch (stretch goal) | at most 4 mV | 3.31 mV | sf, 40 samples | met |
+| split: bitline split at the strobe, 125 C | at least 60 mV | 455.5 mV | fs, 1.62 V | met |
+| access: read access, every corner | at most 4.5 ns | 1.669 ns | ss, -40 C | met |
+| access_tt: read access, typical | at most 2.5 ns | 1.122 ns | tt | met |
+| write: clock edge to cell flip | at most 3 ns | 1.037 ns | ss, 125 C | met |
+| read_mismatch: bits read wrong under mismatch | at most 0 | 0 | sf and ss, 10 samples each | met |
+| read_snm: cell read SNM | at least 120 mV | 306.5 mV | sf, 125 C | met |
+| read_snm_mismatch: sigma/mean of read SNM | at most 0.1667 | 0.0337 | fs, 40 samples | met |
+| power: supply power at 50 MHz | at most 0.6 mW | 0.585 mW | tt | met |
+| model_split: model against transistors | at most 15 % | not measured | | pending: model not built yet |
+| model_fail_stretch (stretch goal) | at most 1e-9 | not measured | | model not built yet |
+| bist_bench, bist_reset | at most 0 | not measured | | pending: self-test controller not built yet |
+| bist_setup/hold slow and fast, bist_route | at least 0 ns, at most 0 | not measured | | pending: flow not written yet |
+| write_margin_mismatch (own row): sigma/mean of write margin | at most 0.1667 | 0.0573 | fs, -40 C, 40 samples | met |
+| sense_decision (own row): SA decision with 5 mV | at most 0.8 ns | 0.428 ns | ss | met |
+| precharge_equal (own row): pairs apart after 3 ns low phase | at most 1 mV | 0.066 mV | ff, 125 C | met |
+| precharge_level (own row): lines below VDD after 3 ns low phase | at most 50 mV | 0.084 mV | ff, 125 C | met |
+| latch_close (own row): CLK pin to input latches closed | at most 0.3 ns | 0.192 ns | ss | met |
+| word_line_rules (own row): word-line and pulse faults per cycle | at most 0 | 0 | all five corners | met |
+| column_select_rules (own row): column-select faults per cycle | at most 0 | 0 | all five corners | met |
+| precharge_lead (own row): precharge off before word line | at least 0 ns | 0.136 ns | ff | met |
+| precharge_lag (own row): precharge on after word line down | at least 0 ns | 0.149 ns | ff | met |
+
+The rows marked "own row" are the project's own rows in signoff/hacsa.toml; the rest are the
+specification's.
 
 ## Commands
 
@@ -62,4 +98,21 @@ libngspice, Python 3 with NumPy, GNU make, git, and the SKY130 kit under `$PDK_R
 
 ## Run time
 
-RUN_TIME
+Measured on this machine (8 cores seen by `nproc`; the machine card gives 2 cores as the kind's
+setting), in the `.ci/run` of commit 62c8b86 on 2026-12-25. Each ngspice run uses one thread and
+keeps its core busy, so its wall time from the run folder's deck to its log stands for its CPU time.
+
+| Run | Time |
+|---|---|
+| one function run, tt | 1151 s (19 min 11 s) |
+| function runs at ss, ff, sf, fs | 1148 s, 1604 s, 1050 s, 1075 s |
+| one access run, tt | 90 s |
+| whole `.ci/run`, wall | 26 min 51 s |
+| whole `.ci/run`, user CPU | 192 min 7 s (plus 2 min 49 s system) |
+
+The plan's budget for CI is 200 CPU minutes, about 30 minutes on 8 cores or 100 minutes on 2. The
+run above used 195 CPU minutes, inside the budget but with little room. The wall time is set by the
+slowest function run (ff, 26.7 minutes), which starts first. The function bench was estimated at
+14 CPU minutes a corner and takes 17.5 to 26.7: it is the largest item. On 2 cores the same run
+would take about 98 minutes of wall time, inside the 120-minute CI limit; this was worked out from
+the CPU time and not run on 2 cores.
