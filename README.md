@@ -31,12 +31,13 @@ and D; Q holds through write and idle cycles.
 
 ## Results
 
-All figures below come from one run: `.ci/run` in a clean clone of commit 62c8b86 on
-2026-12-25, on this 8-core machine (`signoff run signoff/hacsa.toml`, schematic netlists, no layout
-extracted yet). Each is the worst over the corners and samples that the row runs. That run ended in
-SIGNOFF FAIL for one reason only: signoff/pending still held a row for the stretch goal
-model_fail_stretch, which signoff does not count as a failure; the row was taken off the list, and
-every other row below was judged as shown.
+All figures below come from `.ci/run` in a clean clone of commit 62c8b86 on 2026-12-25, on this
+8-core machine (`signoff run signoff/hacsa.toml`, schematic netlists, no layout extracted yet), and
+the run of commit 500d1a1 the same day gave every figure again, digit for digit. Each is the worst
+over the corners and samples that the row runs. The first run ended in SIGNOFF FAIL for one reason
+only: signoff/pending still held a row for the stretch goal model_fail_stretch, which signoff does
+not count as a failure; the row was taken off the list, and the second run ended in SIGNOFF OPEN,
+with every row that failed on the pending list.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -99,20 +100,29 @@ libngspice, Python 3 with NumPy, GNU make, git, and the SKY130 kit under `$PDK_R
 ## Run time
 
 Measured on this machine (8 cores seen by `nproc`; the machine card gives 2 cores as the kind's
-setting), in the `.ci/run` of commit 62c8b86 on 2026-12-25. Each ngspice run uses one thread and
-keeps its core busy, so its wall time from the run folder's deck to its log stands for its CPU time.
+setting) in two runs of `.ci/run`, each in a clean clone: run 1 of commit 62c8b86 and run 2 of
+commit 500d1a1 (the same circuits and benches; 500d1a1 changed only the README and pending), both
+on 2026-12-25. Each ngspice run uses one thread for the solver and keeps its core busy, so its wall
+time from the run folder's deck to its log stands for its CPU time.
 
-| Run | Time |
-|---|---|
-| one function run, tt | 1151 s (19 min 11 s) |
-| function runs at ss, ff, sf, fs | 1148 s, 1604 s, 1050 s, 1075 s |
-| one access run, tt | 90 s |
-| whole `.ci/run`, wall | 26 min 51 s |
-| whole `.ci/run`, user CPU | 192 min 7 s (plus 2 min 49 s system) |
+| Run | Run 1 | Run 2 |
+|---|---|---|
+| one function run, tt | 1151 s (19 min 11 s) | 1372 s (22 min 52 s) |
+| function runs at ss, ff, sf, fs | 1148, 1604, 1050, 1075 s | 1346, 1885, 1299, 1274 s |
+| one access run, tt | 90 s | 121 s |
+| whole `.ci/run`, wall | 26 min 51 s | 31 min 31 s |
+| whole `.ci/run`, user + system CPU | 192 min 7 s + 2 min 49 s | 227 min 33 s + 2 min 57 s |
 
-The plan's budget for CI is 200 CPU minutes, about 30 minutes on 8 cores or 100 minutes on 2. The
-run above used 195 CPU minutes, inside the budget but with little room. The wall time is set by the
-slowest function run (ff, 26.7 minutes), which starts first. The function bench was estimated at
-14 CPU minutes a corner and takes 17.5 to 26.7: it is the largest item. On 2 cores the same run
-would take about 98 minutes of wall time, inside the 120-minute CI limit; this was worked out from
-the CPU time and not run on 2 cores.
+The plan's budget for CI is 200 CPU minutes, about 30 minutes on 8 cores or 100 minutes on 2. Run 1
+used 195 CPU minutes and run 2, on the same sources, 230: the machine's speed changes from run to
+run, and the budget is **not met** in run 2. The model, the self-test controller and the planted
+faults are still to come and will add to it, so the figure stands on signoff/pending (ci_run_time).
+The wall time is set by the slowest function run (ff), which starts first. The function bench was
+estimated at 14 CPU minutes a corner and takes 17.5 to 31.4: it is the largest item, then the 41
+access runs. On 2 cores run 2 would take about 115 minutes of wall time, just under the 120-minute
+CI limit; this was worked out from the CPU time and not run on 2 cores.
+
+Two ways to make the transistor runs cheaper were tried on one access run at tt (two runs at a
+time, on 2026-12-25): the KLU solver in place of Sparse (188 s against 184 s,
+no gain) and a maximum time step of 400 ps in place of 100 ps (175 s against 199 s, 12%). Neither is
+taken up; both are recorded in doc/design_notes.md.
