@@ -44,8 +44,8 @@ reading of the plan. A later part that is not built yet is named as such.
      - high
      - Run time estimated from the calibration and measured on the first cut. The function bench
        has a 60 minute limit.
-     - CPU and wall times of two CI runs recorded in the README; the 200 CPU-minute budget was
-       not met in the second (230 minutes) and stands on signoff/pending.
+     - CPU and wall times of three CI runs recorded in the README; the 200 CPU-minute budget was
+       not met in two of them (230 and 205 minutes) and stands on signoff/pending.
    * - R5
      - A predecoder line stuck active raises two word lines that hold equal data, so every read
        passes.

@@ -33,10 +33,11 @@ and D; Q holds through write and idle cycles.
 
 All figures below come from `.ci/run` in a clean clone of commit 62c8b86 on 2026-12-25, on this
 8-core machine (`signoff run signoff/hacsa.toml`, schematic netlists, no layout extracted yet), and
-the run of commit 500d1a1 the same day gave every figure again, digit for digit. Each is the worst
+the runs of commits 500d1a1 and eea74cb the same day gave the same least and worst figure in every
+row. Each is the worst
 over the corners and samples that the row runs. The first run ended in SIGNOFF FAIL for one reason
 only: signoff/pending still held a row for the stretch goal model_fail_stretch, which signoff does
-not count as a failure; the row was taken off the list, and the second run ended in SIGNOFF OPEN,
+not count as a failure; the row was taken off the list, and the two later runs ended in SIGNOFF OPEN,
 with every row that failed on the pending list.
 
 | Row | Limit | Worst figure | Where | Status |
@@ -100,22 +101,22 @@ libngspice, Python 3 with NumPy, GNU make, git, and the SKY130 kit under `$PDK_R
 ## Run time
 
 Measured on this machine (8 cores seen by `nproc`; the machine card gives 2 cores as the kind's
-setting) in two runs of `.ci/run`, each in a clean clone: run 1 of commit 62c8b86 and run 2 of
-commit 500d1a1 (the same circuits and benches; 500d1a1 changed only the README and pending), both
-on 2026-12-25. Each ngspice run uses one thread for the solver and keeps its core busy, so its wall
+setting) in three runs of `.ci/run`, each in a clean clone: run 1 of commit 62c8b86, run 2 of commit
+500d1a1 and run 3 of commit eea74cb (the same circuits and benches; the later two changed only the
+documents and pending), all on 2026-12-25. Each ngspice run uses one thread for the solver and keeps its core busy, so its wall
 time from the run folder's deck to its log stands for its CPU time.
 
-| Run | Run 1 | Run 2 |
-|---|---|---|
-| one function run, tt | 1151 s (19 min 11 s) | 1372 s (22 min 52 s) |
-| function runs at ss, ff, sf, fs | 1148, 1604, 1050, 1075 s | 1346, 1885, 1299, 1274 s |
-| one access run, tt | 90 s | 121 s |
-| whole `.ci/run`, wall | 26 min 51 s | 31 min 31 s |
-| whole `.ci/run`, user + system CPU | 192 min 7 s + 2 min 49 s | 227 min 33 s + 2 min 57 s |
+| Run | Run 1 | Run 2 | Run 3 |
+|---|---|---|---|
+| one function run, tt | 1151 s (19 min 11 s) | 1372 s (22 min 52 s) | 1282 s (21 min 22 s) |
+| function runs at ss, ff, sf, fs | 1148, 1604, 1050, 1075 s | 1346, 1885, 1299, 1274 s | 1183, 1673, 1164, 1165 s |
+| one access run, tt | 90 s | 121 s | 106 s |
+| whole `.ci/run`, wall | 26 min 51 s | 31 min 31 s | 28 min 0 s |
+| whole `.ci/run`, user + system CPU | 192 min 7 s + 2 min 49 s | 227 min 33 s + 2 min 57 s | 202 min 38 s + 2 min 45 s |
 
 The plan's budget for CI is 200 CPU minutes, about 30 minutes on 8 cores or 100 minutes on 2. Run 1
-used 195 CPU minutes and run 2, on the same sources, 230: the machine's speed changes from run to
-run, and the budget is **not met** in run 2. The model, the self-test controller and the planted
+used 195 CPU minutes, run 2 230 and run 3 205, on the same sources: the machine's speed changes from
+run to run, and the budget is **not met** in runs 2 and 3. The model, the self-test controller and the planted
 faults are still to come and will add to it, so the figure stands on signoff/pending (ci_run_time).
 The wall time is set by the slowest function run (ff), which starts first. The function bench was
 estimated at 14 CPU minutes a corner and takes 17.5 to 31.4: it is the largest item, then the 41

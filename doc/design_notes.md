@@ -152,8 +152,8 @@ opposite of the far-row data), and two 28-finger devices a word line for the gat
     check looks for the first point at or after 100 ps.
 15. The split was printed as 1000 mV at typical. The smallest split started from a 1,000 mV
     sentinel, and the real split was larger. The sentinel is now 10^6 mV.
-16. CI ran over the plan's budget of 200 CPU minutes: 195 minutes in the `.ci/run` of commit
-    62c8b86 and 230 in that of commit 500d1a1, on the same sources. The function bench, estimated
+16. CI ran over the plan's budget of 200 CPU minutes: 195, 230 and 205 minutes in the `.ci/run`
+    of commits 62c8b86, 500d1a1 and eea74cb, on the same sources. The function bench, estimated
     at 14 CPU minutes a corner, takes 17.5 to 31.4 (the fast corner is the slowest), and the
     machine's speed changes from run to run. Two cheaper solver settings were tried on one access
     run at tt: the KLU solver (188 s against Sparse's 184 s, no gain) and a 400 ps maximum step in
