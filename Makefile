@@ -38,7 +38,6 @@ pending:
 	@grep -v '^\s*\(#\|$$\)' signoff/pending | sed 's/^/  /'
 
 test: check-generated unit
-	$(SIGNOFF) lock
 	@status=0; for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || status=1; \

@@ -74,13 +74,12 @@ specification's.
 ## Commands
 
     make          # the function bench at typical; prints its figures
-    make test     # what CI runs: generated files, unit tests, the lock, signoff run on each configuration
+    make test     # what CI runs: generated files, unit tests, signoff run on each configuration
 
 `make test` fails on a verdict of SIGNOFF FAIL or SIGNOFF ERROR and prints signoff/pending, the
-list of what is not met or not built yet. `signoff lock` compares signoff/hacsa.limits.toml
-with the locked copy of the specification's rows where one stands beside the project, and says
-N/A where none does. `.ci/run` installs what the checks use and calls
-`make test`.
+list of what is not met or not built yet. The lock check that `signoff run` makes compares
+signoff/hacsa.limits.toml with the locked copy of the specification's rows beside the project.
+`.ci/run` installs what the checks use and calls `make test`.
 
 The project needs these tools on PATH: `signoff`, the sign-off command that judges every row of
 signoff/hacsa.toml (its last line is the verdict, and only **SIGNOFF PASS** is signed off;
@@ -103,10 +102,11 @@ libngspice, Python 3 with NumPy, GNU make, git, and the SKY130 kit under `$PDK_R
 Measured on this machine (8 cores seen by `nproc`; the machine card gives 2 cores as the kind's
 setting) in three runs of `.ci/run`, each in a clean clone: run 1 of commit 62c8b86, run 2 of commit
 500d1a1 and run 3 of commit eea74cb (the same circuits and benches; the later two changed only the
-documents and pending), all on 2026-12-25. Each ngspice run uses one thread for the solver and keeps its core busy, so its wall
-time from the run folder's deck to its log stands for its CPU time.
+documents and pending), all on 2026-12-25. Each ngspice run uses one thread for the solver and
+keeps its core busy, so its wall time from the run folder's deck to its log stands for its CPU
+time.
 
-| Run | Run 1 | Run 2 | Run 3 |
+| Item | Run 1 | Run 2 | Run 3 |
 |---|---|---|---|
 | one function run, tt | 1151 s (19 min 11 s) | 1372 s (22 min 52 s) | 1282 s (21 min 22 s) |
 | function runs at ss, ff, sf, fs | 1148, 1604, 1050, 1075 s | 1346, 1885, 1299, 1274 s | 1183, 1673, 1164, 1165 s |
@@ -116,14 +116,14 @@ time from the run folder's deck to its log stands for its CPU time.
 
 The plan's budget for CI is 200 CPU minutes, about 30 minutes on 8 cores or 100 minutes on 2. Run 1
 used 195 CPU minutes, run 2 230 and run 3 205, on the same sources: the machine's speed changes from
-run to run, and the budget is **not met** in runs 2 and 3. The model, the self-test controller and the planted
-faults are still to come and will add to it, so the figure stands on signoff/pending (ci_run_time).
-The wall time is set by the slowest function run (ff), which starts first. The function bench was
-estimated at 14 CPU minutes a corner and takes 17.5 to 31.4: it is the largest item, then the 41
-access runs. On 2 cores run 2 would take about 115 minutes of wall time, just under the 120-minute
+run to run, and the budget is **not met** in runs 2 and 3. The model, the self-test controller and
+the planted faults are still to come and will add to it, so the figure stands on signoff/pending
+(ci_run_time). The wall time is set by the slowest function run (ff). The function bench was
+estimated at 14 CPU minutes a corner and takes 17.5 to 31.4: its five runs are about half of the
+CPU time. On 2 cores run 2 would take about 115 minutes of wall time, just under the 120-minute
 CI limit; this was worked out from the CPU time and not run on 2 cores.
 
 Two ways to make the transistor runs cheaper were tried on one access run at tt (two runs at a
-time, on 2026-12-25): the KLU solver in place of Sparse (188 s against 184 s,
-no gain) and a maximum time step of 400 ps in place of 100 ps (175 s against 199 s, 12%). Neither is
+time, on 2026-12-25): the KLU solver in place of Sparse (188 s against 184 s, no gain) and a
+maximum time step of 400 ps in place of 100 ps (175 s against 199 s, 12%). Neither is
 taken up; both are recorded in doc/design_notes.md.
