@@ -37,6 +37,8 @@ xprecharge_sense_dl sense_dl sae vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0
 xprecharge_sense_dlb sense_dlb sae vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ settles its node to VDD in the low phase
 xprecharge_x_dl x_dl sae vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ settles its node to VDD in the low phase
 xprecharge_x_dlb x_dlb sae vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ settles its node to VDD in the low phase
+* The tail is pulled to VDD as well, so every strobe starts from the same state whatever the last cycle was.
+xprecharge_tail tail sae vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 40 fF of tail to VDD within 0.5 ns of SAE falling
 
 * output buffers
 * The first inverter switches low, so the dip of the losing output never reaches the latch.
