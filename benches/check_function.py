@@ -50,8 +50,10 @@ def read_init(path):
     try:
         with open(path) as handle:
             for line in handle:
-                if "=" not in line:
+                if not line.strip():
                     continue
+                if "=" not in line:
+                    raise BenchDataError(f"{path}: unexpected line {line.strip()!r}")
                 name, _, value = line.partition("=")
                 name = name.strip()
                 if name.startswith("time"):

@@ -22,6 +22,9 @@ FIRE_NS = 1.2
 STOP_NS = 2.8
 STEP_NS = 0.01
 APPLIED_TOLERANCE_MV = 0.5
+SWITCH_LEAD_NS = 0.1
+LEAD_TOLERANCE_NS = 0.005
+HOLD_GAIN_TOLERANCE = 0.1
 
 PROBES = {
     "sae": "sae",
@@ -32,13 +35,14 @@ PROBES = {
     "dl": "xdut.dl",
     "dlb": "xdut.dlb",
     "q": "q",
+    "cs0": "cs0",
+    "cs0b": "cs0b",
 }
 
 DECK = """\
 * Hacsa sense-amplifier offset, one trim search
 .include "{header}"
 .include "{netlist}"
-.include "{periph}"
 .include "{standard_cells}"
 
 vsupply vdd 0 {{vdd}}
@@ -50,8 +54,13 @@ vrelease_b release_b_source 0 pwl(0 {{vdd}} {release}n {{vdd}} {release_end}n 0)
 vfire fire_source 0 pwl(0 0 {fire}n 0 {fire_end}n {{vdd}})
 xbuffer_pchb release_source 0 0 vdd_bench vdd_bench pchb sky130_fd_sc_hd__buf_2
 xbuffer_dpchb release_source 0 0 vdd_bench vdd_bench dpchb sky130_fd_sc_hd__buf_2
-xbuffer_cs0 release_source 0 0 vdd_bench vdd_bench cs0 sky130_fd_sc_hd__buf_2
-xbuffer_cs0b release_b_source 0 0 vdd_bench vdd_bench cs0b sky130_fd_sc_hd__buf_2
+
+* The column switch opens ahead of sae, as in the macro, so the amplifier senses the split held
+* on the data lines. The bench moves these two sources once the buffer delays are known.
+vselect select_source 0 {select}
+vselect_b select_b_source 0 {select_b}
+xbuffer_cs0 select_source 0 0 vdd_bench vdd_bench cs0 sky130_fd_sc_hd__buf_2
+xbuffer_cs0b select_b_source 0 0 vdd_bench vdd_bench cs0b sky130_fd_sc_hd__buf_2
 
 * sae drives eight sense amplifiers, so it comes from a buf_8 here
 xbuffer_sae fire_source 0 0 vdd_bench vdd_bench sae sky130_fd_sc_hd__buf_8
@@ -150,6 +159,32 @@ def decide(waves, vdd, window_ns=None):
     return Decision(sign, (moments[sign] - fire) * 1e9)
 
 
+def switch_lead(waves, vdd):
+    """How long before sae rises through VDD/2 the column switch is open, in ns: the later of
+    cs0 falling and cs0b rising through VDD/2 after the switch has closed."""
+    waves = checked(waves, ("sae", "cs0", "cs0b"))
+    time, half = waves["time"], vdd / 2
+    closed = first_crossing(time, waves["cs0"], half, time[0], rising=True)
+    closed_b = first_crossing(time, waves["cs0b"], half, time[0], rising=False)
+    if closed is None or closed_b is None:
+        raise SimulationError("the column switch never closed")
+    opened = first_crossing(time, waves["cs0"], half, closed, rising=False)
+    opened_b = first_crossing(time, waves["cs0b"], half, closed_b, rising=True)
+    fire = first_crossing(time, waves["sae"], half, time[0], rising=True)
+    if opened is None or opened_b is None or fire is None:
+        raise SimulationError("the column switch never opened, or sae never rose")
+    return (fire - max(opened, opened_b)) * 1e9
+
+
+def select_sources(open_ns, vdd):
+    """PWL values of the two column-select sources: closed at the release, open at open_ns."""
+    times = (0, RELEASE_NS, RELEASE_NS + 0.1, open_ns, open_ns + 0.1)
+    levels = (0, 0, vdd, vdd, 0)
+    true = " ".join(f"{time:.6g}n {level:.6g}" for time, level in zip(times, levels))
+    complement = " ".join(f"{time:.6g}n {vdd - level:.6g}" for time, level in zip(times, levels))
+    return true, complement
+
+
 def search(decide_at, limit=LIMIT_MV, steps=STEPS):
     """The input difference in mV at which decide_at(mV, strict) flips from -1 to +1.
     Both ends must decide the right way within the strobe window."""
@@ -173,22 +208,30 @@ def search(decide_at, limit=LIMIT_MV, steps=STEPS):
     return (low + high) / 2
 
 
-def check_strict(waves, vdd, trim_mv, sign):
-    """At the search limits the input must have arrived before sae rises (its kickback comes
-    after), the latch must have started from its initial state, and Q must follow the decision."""
-    waves = checked(waves, ("sae", "dl", "dlb", "stored", "stored_b", "q"))
-    time, half = waves["time"], vdd / 2
+def held_input(waves, vdd):
+    """dl - dlb in mV as sae starts to rise, before its kickback."""
+    waves = checked(waves, ("sae", "dl", "dlb"))
+    time = waves["time"]
     start = first_crossing(time, waves["sae"], 0.1 * vdd, time[0], rising=True)
     if start is None:
         raise SimulationError("sae never rose")
-    applied = 1e3 * float(numpy.interp(start, time, waves["dl"] - waves["dlb"]))
-    if abs(applied - trim_mv) > APPLIED_TOLERANCE_MV:
-        raise SimulationError(f"dl - dlb was {applied:.3f} mV as sae rose, for a trim of {trim_mv:+g} mV")
+    return 1e3 * float(numpy.interp(start, time, waves["dl"] - waves["dlb"]))
+
+
+def check_strict(waves, vdd, input_mv, sign):
+    """At the search limits the input must be held on the data lines as sae rises, the latch
+    must have started from its initial state, and Q must follow the decision."""
+    waves = checked(waves, ("sae", "dl", "dlb", "stored", "stored_b", "q"))
+    time, half = waves["time"], vdd / 2
+    applied = held_input(waves, vdd)
+    if abs(applied - input_mv) > APPLIED_TOLERANCE_MV:
+        raise SimulationError(f"dl - dlb was {applied:.3f} mV as sae rose, for an input of {input_mv:+g} mV")
     early = numpy.searchsorted(time, 100e-12)
     if not (waves["stored"][early] < half < waves["stored_b"][early]):
         raise SimulationError("the SR latch lost its initial state by 100 ps")
     if (waves["q"][-1] > half) != (sign > 0):
         raise SimulationError(f"Q ended at {waves['q'][-1]:.3f} V after the amplifier read {'one' if sign > 0 else 'zero'}")
+    return applied
 
 
 def check_log(lines):
@@ -258,6 +301,32 @@ class Bench:
             simulator.command(setting)
         simulator.command(f"source {deck_path}")
         self.trials = []
+        self.gain, self.shift = 1.0, 0.0
+
+    def place_switch(self, vdd):
+        """Moves the select sources so that the switch opens SWITCH_LEAD_NS ahead of sae
+        through the buffers. A buffer's delay does not depend on when its input moves, so one
+        trial at zero input is enough."""
+        planned = FIRE_NS - SWITCH_LEAD_NS
+        lead = switch_lead(self.run(0.0), vdd)
+        true, complement = select_sources(planned + lead - SWITCH_LEAD_NS, vdd)
+        self.simulator.command(f"alter @vselect[pwl] = [ {true} ]")
+        self.simulator.command(f"alter @vselect_b[pwl] = [ {complement} ]")
+
+    # The switch's charge injection moves the held difference away from the bitline split, by
+    # a gain of up to 4% and a shift of a few tenths of a mV that differs from sample to sample.
+    # We fit both from two trims inside the limits, so that the search sets the held input and
+    # the strict trials at the limits check the fit.
+    def fit_hold(self, vdd, trim_mv=LIMIT_MV / 2):
+        high = held_input(self.run(trim_mv), vdd)
+        low = held_input(self.run(-trim_mv), vdd)
+        self.gain = (high - low) / (2 * trim_mv)
+        self.shift = (high + low) / 2
+        if abs(self.gain - 1) > HOLD_GAIN_TOLERANCE:
+            raise SimulationError(f"the data lines held {self.gain:.3f} of the bitline split")
+
+    def trim_for(self, input_mv):
+        return (input_mv - self.shift) / self.gain
 
     def run(self, trim_mv):
         simulator = self.simulator
@@ -271,21 +340,26 @@ class Bench:
             raise SimulationError(f"the transient stopped at {waves['time'][-1] * 1e9:.3f} ns")
         return waves
 
-    def decide_at(self, trim_mv, strict, vdd):
-        waves = self.run(trim_mv)
+    def decide_at(self, input_mv, strict, vdd):
+        waves = self.run(self.trim_for(input_mv))
+        lead = switch_lead(waves, vdd)
+        if abs(lead - SWITCH_LEAD_NS) > LEAD_TOLERANCE_NS:
+            raise SimulationError(f"the column switch opened {lead:.4f} ns before sae, not {SWITCH_LEAD_NS:g} ns")
         decision = decide(waves, vdd, WINDOW_NS if strict else None)
+        applied = None
         if strict and decision.sign is not None:
-            check_strict(waves, vdd, trim_mv, decision.sign)
-        self.trials.append((trim_mv, decision))
+            applied = check_strict(waves, vdd, input_mv, decision.sign)
+        self.trials.append((input_mv, decision, applied))
         return decision.sign
 
 
-def write_deck(folder, header, netlist, root):
+def write_deck(folder, header, netlist, vdd):
     standard_cells = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
     saves = " ".join(f"v({probe})" for probe in PROBES.values())
-    text = DECK.format(header=header, netlist=netlist, periph=Path(root, "circuits/hacsa_periph.sp"),
-                       standard_cells=standard_cells, release=RELEASE_NS, release_end=RELEASE_NS + 0.1,
-                       fire=FIRE_NS, fire_end=FIRE_NS + 0.1, drop=DROP_V, saves=saves)
+    select, select_b = select_sources(FIRE_NS - SWITCH_LEAD_NS, vdd)
+    text = DECK.format(header=header, netlist=netlist, standard_cells=standard_cells,
+                       release=RELEASE_NS, release_end=RELEASE_NS + 0.1, fire=FIRE_NS, fire_end=FIRE_NS + 0.1,
+                       select=f"pwl({select})", select_b=f"pwl({select_b})", drop=DROP_V, saves=saves)
     path = Path(folder, "offset.sp")
     path.write_text(text)
     return path
@@ -295,15 +369,19 @@ def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])
-        deck = write_deck(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.getcwd())
+        deck = write_deck(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd)
         started = clock.process_time()
         bench = Bench(Ngspice(folder / "ngspice.log"), deck)
+        bench.place_switch(vdd)
+        bench.fit_hold(vdd)
         offset = search(lambda trim, strict: bench.decide_at(trim, strict, vdd))
     except (KeyError, ValueError, OSError, SimulationError) as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1
-    for trim, decision in bench.trials:
-        print(f"trial {trim:+9.4f} mV: {decision.sign} after {decision.delay_ns:.3f} ns", file=sys.stderr)
+    for trim, decision, applied in bench.trials:
+        held = "" if applied is None else f", dl - dlb {applied:+.4f} mV as sae rose"
+        print(f"trial {trim:+9.4f} mV: {decision.sign} after {decision.delay_ns:.3f} ns{held}", file=sys.stderr)
+    print(f"held difference {bench.gain:.5f} of the bitline split {bench.shift:+.4f} mV", file=sys.stderr)
     print(f"{len(bench.trials)} trials in {clock.process_time() - started:.2f} s of CPU", file=sys.stderr)
     print(f"offset_mv = {offset:.4f}")
     return 0

@@ -56,6 +56,11 @@ end
 let xa = {$first_plot}.xa
 let ya = {$first_plot}.ya
 
+* both curves for a look at the butterfly, in the run folder
+set wr_singlescale
+set wr_vecnames
+wrdata snm_curves.txt xa ya xb yb
+
 * rotate by 45 degrees
 let ua = (xa - ya) / sqrt(2)
 let va = (xa + ya) / sqrt(2)

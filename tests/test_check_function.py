@@ -57,6 +57,14 @@ def ideal_init(plan):
     return {f"v({e['node']})": VDD * e["level"] for e in plan["init_nodes"]}
 
 
+def write_waves(path, plan, waves):
+    names = ["time", plan["supply"]] + plan["word_lines"] + plan["selects"] + plan["outputs"]
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for i in range(waves["time"].size):
+            handle.write(" ".join(f"{waves[n][i]:.6e}" for n in names) + "\n")
+
+
 class CountErrors(unittest.TestCase):
     def setUp(self):
         self.plan = load_plan()
@@ -133,10 +141,74 @@ class CountErrors(unittest.TestCase):
             cf.count_errors(self.plan, self.waves, self.init)
 
 
+class Timing(unittest.TestCase):
+    """Edges placed on either side of the access, tail and lead times."""
+
+    def setUp(self):
+        self.plan = load_plan()
+        self.waves = ideal_waves(self.plan)
+        self.init = ideal_init(self.plan)
+
+    def index(self, ns):
+        return numpy.searchsorted(self.waves["time"], ns * 1e-9 - 1e-15)
+
+    def errors(self):
+        return cf.count_errors(self.plan, self.waves, self.init)
+
+    def settle_q3(self, after_ns):
+        # q3 goes from 0 to 1 in the read at 43 ns; hold it at 0 until after_ns past the edge
+        self.waves["v(q3)"][self.index(43):self.index(43 + after_ns)] = 0
+
+    def test_q_settling_before_the_access_time_is_right(self):
+        self.settle_q3(4.3)
+        self.assertEqual(sum(self.errors().values()), 0)
+
+    def test_q_settling_after_the_access_time_is_a_wrong_bit(self):
+        self.settle_q3(4.7)
+        errors = self.errors()
+        self.assertEqual(errors["wrong_bit"], 1)
+        self.assertEqual(errors["q_change"], 1)
+
+    def test_word_line_falling_within_the_tail(self):
+        self.waves["v(xm.wl31)"][self.index(53):self.index(54.2)] = VDD
+        self.assertEqual(sum(self.errors().values()), 0)
+
+    def test_word_line_falling_after_the_tail(self):
+        self.waves["v(xm.wl31)"][self.index(53):self.index(55)] = VDD
+        self.assertEqual(self.errors()["word_line"], 1)
+
+    def test_select_falling_after_the_tail(self):
+        self.waves["v(xm.cs0)"][self.index(53):self.index(55)] = VDD
+        self.assertEqual(self.errors()["select"], 1)
+
+    def test_word_line_rising_after_the_lead(self):
+        # the read at 63 ns selects row 0, column 1
+        for name in ("v(xm.wl0)", "v(xm.cs1)"):
+            self.waves[name][self.index(63):self.index(63.5)] = 0
+            self.waves[name][self.index(63.3):self.index(63.5)] = VDD
+        self.assertEqual(sum(self.errors().values()), 0)
+
+    def test_word_line_rising_within_the_lead(self):
+        self.waves["v(xm.wl0)"][self.index(63.1):self.index(63.5)] = VDD
+        self.assertEqual(self.errors()["word_line"], 1)
+
+    def test_select_rising_within_the_lead(self):
+        self.waves["v(xm.cs1)"][self.index(63.1):self.index(63.5)] = VDD
+        self.assertEqual(self.errors()["select"], 1)
+
+
 class ReadFiles(unittest.TestCase):
     def test_garbled_waves_fail(self):
         with self.assertRaises(cf.BenchDataError):
             cf.read_waves(os.path.join(CASES, "function_garbled_waves.txt"))
+
+    def test_garbled_initial_values_fail(self):
+        with self.assertRaises(cf.BenchDataError):
+            cf.read_init(os.path.join(CASES, "function_garbled_init.txt"))
+
+    def test_cut_initial_values_fail(self):
+        with self.assertRaises(cf.BenchDataError):
+            cf.read_init(os.path.join(CASES, "function_cut_init.txt"))
 
     def test_missing_file_fails(self):
         with self.assertRaises(cf.BenchDataError):
@@ -155,11 +227,7 @@ class ReadFiles(unittest.TestCase):
         plan = load_plan()
         waves = ideal_waves(plan)
         with tempfile.TemporaryDirectory() as folder:
-            names = ["time", plan["supply"]] + plan["word_lines"] + plan["selects"] + plan["outputs"]
-            with open(os.path.join(folder, "function_waves.txt"), "w") as handle:
-                handle.write(" ".join(names) + "\n")
-                for i in range(waves["time"].size):
-                    handle.write(" ".join(f"{waves[n][i]:.6e}" for n in names) + "\n")
+            write_waves(os.path.join(folder, "function_waves.txt"), plan, waves)
             with open(os.path.join(folder, "function_init.txt"), "w") as handle:
                 handle.write("time[k] = 1.000000e-10\n")
                 for name, value in ideal_init(plan).items():
@@ -170,6 +238,21 @@ class ReadFiles(unittest.TestCase):
                 env=dict(os.environ, SIGNOFF_DIR=folder), capture_output=True, text=True)
             self.assertEqual(result.returncode, 0, result.stderr)
             self.assertIn("errors = 0", result.stdout)
+
+    def test_command_fails_on_garbled_initial_values(self):
+        plan = load_plan()
+        waves = ideal_waves(plan)
+        with tempfile.TemporaryDirectory() as folder:
+            write_waves(os.path.join(folder, "function_waves.txt"), plan, waves)
+            with open(os.path.join(CASES, "function_garbled_init.txt")) as source, \
+                    open(os.path.join(folder, "function_init.txt"), "w") as target:
+                target.write(source.read())
+            result = subprocess.run(
+                [sys.executable, os.path.join(HERE, "..", "benches", "check_function.py"),
+                 os.path.join(CASES, "function_small_plan.json")],
+                env=dict(os.environ, SIGNOFF_DIR=folder), capture_output=True, text=True)
+            self.assertNotEqual(result.returncode, 0)
+            self.assertNotIn("errors =", result.stdout)
 
 
 if __name__ == "__main__":
