@@ -38,6 +38,7 @@ PROBES = {
     "cs0": "cs0",
     "cs0b": "cs0b",
 }
+SENSE_NODES = ("sense_dl", "sense_dlb", "stored", "stored_b")
 
 DECK = """\
 * Hacsa sense-amplifier offset, one trim search
@@ -90,7 +91,7 @@ xdut bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 cs0 0 0 0 cs0b vdd vdd vdd pchb dpchb 0
 xload_q 0 q 0 0 vdd_bench vdd_bench open_q sky130_fd_sc_hd__dfxtp_1
 cwire_q q 0 10f
 
-.ic v(xdut.xsense.stored)=0 v(xdut.xsense.stored_b)={{vdd}}
+.ic v({stored})=0 v({stored_b})={{vdd}}
 .save {saves}
 .end
 """
@@ -295,8 +296,8 @@ class Ngspice:
 
 
 class Bench:
-    def __init__(self, simulator, deck_path):
-        self.simulator = simulator
+    def __init__(self, simulator, deck_path, probes=PROBES):
+        self.simulator, self.probes = simulator, probes
         for setting in ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"):
             simulator.command(setting)
         simulator.command(f"source {deck_path}")
@@ -335,7 +336,7 @@ class Bench:
         simulator.command(f"alter vdrop_blb dc = {DROP_V + trim_mv / 2000:.9g}")
         simulator.command(f"tran {STEP_NS}n {STOP_NS}n")
         waves = {"time": simulator.vector("time")}
-        waves |= {name: simulator.vector(probe) for name, probe in PROBES.items()}
+        waves |= {name: simulator.vector(probe) for name, probe in self.probes.items()}
         if waves["time"][-1] < STOP_NS * 1e-9 * (1 - 1e-6):
             raise SimulationError(f"the transient stopped at {waves['time'][-1] * 1e9:.3f} ns")
         return waves
@@ -353,13 +354,53 @@ class Bench:
         return decision.sign
 
 
-def write_deck(folder, header, netlist, vdd):
+def subcircuits(text):
+    """Nets and instances of every subcircuit in a SPICE netlist, by lower-case name."""
+    lines = []
+    for line in text.lower().splitlines():
+        line = line.split("$", 1)[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    cells, current = {}, None
+    for line in lines:
+        words = [word for word in line.split() if "=" not in word]
+        if words[0] == ".subckt" and len(words) > 1:
+            current = cells[words[1]] = {"nets": set(words[2:]), "instances": {}}
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None and not words[0].startswith("."):
+            current["nets"].update(words[1:-1])
+            if words[0].startswith("x") and len(words) > 2:
+                current["instances"][words[0]] = words[-1]
+    return cells
+
+
+def probes_for(text):
+    """PROBES as the netlist names them. The schematic keeps the sense amplifier as instance
+    xsense of hacsa_periph, while the extracted block is flat and holds its nets as xsense_<net>."""
+    cells = subcircuits(text)
+    block = cells.get("hacsa_periph")
+    if block is None:
+        raise SimulationError("the netlist defines no subcircuit hacsa_periph")
+    sense = cells.get(block["instances"].get("xsense"))
+    if sense is not None and all(node in sense["nets"] for node in SENSE_NODES):
+        return dict(PROBES)
+    if all(f"xsense_{node}" in block["nets"] for node in SENSE_NODES):
+        return {name: f"xdut.xsense_{name}" if name in SENSE_NODES else probe for name, probe in PROBES.items()}
+    raise SimulationError("hacsa_periph in the netlist holds neither an instance xsense with nets "
+                          f"{', '.join(SENSE_NODES)} nor the flat nets xsense_<net>")
+
+
+def write_deck(folder, header, netlist, vdd, probes=PROBES):
     standard_cells = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
-    saves = " ".join(f"v({probe})" for probe in PROBES.values())
+    saves = " ".join(f"v({probe})" for probe in probes.values())
     select, select_b = select_sources(FIRE_NS - SWITCH_LEAD_NS, vdd)
     text = DECK.format(header=header, netlist=netlist, standard_cells=standard_cells,
                        release=RELEASE_NS, release_end=RELEASE_NS + 0.1, fire=FIRE_NS, fire_end=FIRE_NS + 0.1,
-                       select=f"pwl({select})", select_b=f"pwl({select_b})", drop=DROP_V, saves=saves)
+                       select=f"pwl({select})", select_b=f"pwl({select_b})", drop=DROP_V, saves=saves,
+                       stored=probes["stored"], stored_b=probes["stored_b"])
     path = Path(folder, "offset.sp")
     path.write_text(text)
     return path
@@ -369,9 +410,11 @@ def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])
-        deck = write_deck(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd)
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        probes = probes_for(Path(netlist).read_text())
+        deck = write_deck(folder, os.environ["SIGNOFF_HEADER"], netlist, vdd, probes)
         started = clock.process_time()
-        bench = Bench(Ngspice(folder / "ngspice.log"), deck)
+        bench = Bench(Ngspice(folder / "ngspice.log"), deck, probes)
         bench.place_switch(vdd)
         bench.fit_hold(vdd)
         offset = search(lambda trim, strict: bench.decide_at(trim, strict, vdd))

@@ -3,7 +3,9 @@
 import os
 import subprocess
 import sys
+import tempfile
 import unittest
+from unittest import mock
 
 import numpy
 
@@ -389,6 +391,56 @@ class Simulator(unittest.TestCase):
                               env=environment, capture_output=True, text=True)
         self.assertNotEqual(done.returncode, 0)
         self.assertNotIn("offset_mv", done.stdout)
+
+
+SCHEMATIC = """\
+.subckt hacsa_sense_amp dl dlb sae q vdd vss
+xlatch_n_dl1 sense_dl sense_dlb x_dl vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15
+xlatch_n_dlb1 sense_dlb sense_dl x_dlb vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15
+xset_p stored set_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
+xreset_p stored_b reset_b vdd vdd
++ sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
+.ends hacsa_sense_amp
+.subckt hacsa_periph dl dlb sae q vdd vss
+xsense dl dlb sae q vdd vss hacsa_sense_amp
+.ends hacsa_periph
+"""
+
+EXTRACTED = """\
+* hacsa_periph, extracted by Magic
+.subckt hacsa_periph dl dlb sae q vdd vss
+X15 xsense_sense_dlb xsense_sense_dl xsense_x_dlb vss sky130_fd_pr__nfet_01v8_lvt ad=0.84 w=6 l=0.15
+X16 xsense_set_mid xsense_stored_b xsense_stored vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+Cw0 xsense_sense_dl vss 1e-15
+.ends
+"""
+
+
+class ProbeNames(unittest.TestCase):
+    def test_schematic_keeps_the_hierarchy(self):
+        self.assertEqual(offset.probes_for(SCHEMATIC), offset.PROBES)
+
+    def test_extracted_block_is_flat(self):
+        probes = offset.probes_for(EXTRACTED)
+        self.assertEqual(probes["sense_dl"], "xdut.xsense_sense_dl")
+        self.assertEqual(probes["stored_b"], "xdut.xsense_stored_b")
+        self.assertEqual(probes["dl"], "xdut.dl")
+        self.assertEqual(probes["sae"], "sae")
+
+    def test_netlist_with_neither_form_fails(self):
+        with self.assertRaises(offset.SimulationError):
+            offset.probes_for(EXTRACTED.replace("xsense_stored_b", "xsense_stored_bar"))
+        with self.assertRaises(offset.SimulationError):
+            offset.probes_for(SCHEMATIC.replace("xsense dl", "xamp dl"))
+        with self.assertRaises(offset.SimulationError):
+            offset.probes_for(SCHEMATIC.replace(".subckt hacsa_periph", ".subckt hacsa_block"))
+
+    def test_deck_sets_the_latch_by_the_chosen_names(self):
+        with tempfile.TemporaryDirectory() as folder, mock.patch.dict(os.environ, {"PDK_ROOT": folder}):
+            text = offset.write_deck(folder, "header.spice", "cells.spice", VDD, offset.probes_for(EXTRACTED)).read_text()
+        self.assertIn(".ic v(xdut.xsense_stored)=0 v(xdut.xsense_stored_b)=", text)
+        self.assertIn("v(xdut.xsense_sense_dlb)", text)
+        self.assertNotIn("xsense.", text)
 
 
 if __name__ == "__main__":
