@@ -5,7 +5,8 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 GENERATED := circuits/hacsa_macro.sp circuits/hacsa_column.sp circuits/hacsa_row_decoder.sp circuits/hacsa_array_load.sp \
-	benches/function.sp benches/function_plan.json benches/access.sp benches/power.sp
+	benches/function.sp benches/function_plan.json benches/function_50mhz.sp benches/function_50mhz_plan.json \
+	benches/access.sp benches/power.sp benches/control.sp
 
 .PHONY: all function generate check-generated unit test pending clean
 
@@ -22,6 +23,7 @@ generate:
 	$(PYTHON) scripts/gen_function.py
 	$(PYTHON) scripts/gen_access.py
 	$(PYTHON) scripts/gen_power.py
+	$(PYTHON) scripts/gen_control.py
 
 # the committed netlists and decks must be what their generators type out
 check-generated:
@@ -37,7 +39,7 @@ pending:
 	@echo "signoff/pending:"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending | sed 's/^/  /'
 
-test: check-generated unit
+test: check-generated unit layout-drc
 	@status=0; for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || status=1; \
@@ -47,3 +49,25 @@ test: check-generated unit
 
 clean:
 	rm -rf build spec
+
+# drawn periphery
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+.PHONY: layout layout-drc layout-png
+
+layout:
+	$(KLAYOUT_PYTHON) layout/hacsa_periph.py build/gds/hacsa_periph.gds
+
+layout-drc: layout
+	$(PYTHON) scripts/drc_full.py build/gds/hacsa_periph.gds
+
+layout-png: layout
+	klayout -b -r scripts/layout_png.py -rd gds=build/gds/hacsa_periph.gds -rd png=doc/hacsa_periph_layout.png -rd width=240 -rd height=2200
+
+# corner crossings, run outside CI
+CROSSINGS_FLAGS ?=
+
+.PHONY: crossings
+
+crossings:
+	SIGNOFF=$(SIGNOFF) $(PYTHON) scripts/crossings.py $(CROSSINGS_FLAGS)

@@ -7,7 +7,7 @@ xp_second out mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.22 ad=0.2436 as=0.2
 xn_second out mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the first inverter
 .ends hacsa_strobe_stage
 
-.subckt hacsa_control clk ce we lclk lclkb wlen wen sae csen pchb dpchb vdd vss
+.subckt hacsa_control clk ce we lclk lclkb wlen wlon wen sae csen pchb dpchb vdd vss
 
 * clock buffer
 * CLK1 is made by two first inverters, one for the latch clock and one for the precharge
@@ -52,7 +52,7 @@ xn_wlen_strobe wlen_n2 strobe_b vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.
 xp_wlen_clki wlen_b clki vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ starts the word-line turn-off, 40 fF in 60 ps
 xp_wlen_ce wlen_b ce_latched vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ never switches in the high phase
 xp_wlen_strobe wlen_b strobe_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cuts wlen promptly as SAE rises
-xp_wlen wlen wlen_b vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ four predecoder inputs, the replica and wire, 105 fF in 40 ps
+xp_wlen wlen wlen_b vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ four predecoder inputs, the replica and wire, 105 fF in 55 ps, which sets the start of the read window against the cut
 xn_wlen wlen wlen_b vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ turn-off edge, 105 fF in 60 ps
 
 * write enable
@@ -70,47 +70,66 @@ xn_csen_clki csen_b clki csen_n1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 
 xn_csen_ce csen_n1 ce_latched vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the stack top
 xp_csen_clki csen_b clki vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turn-off edge, not critical
 xp_csen_ce csen_b ce_latched vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the clki pfet
-xp_csen csen csen_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four column NAND3s, the replica and 17 fF of wire
-xn_csen csen csen_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the pfet
+* csen = NOR(csen_b, wlon_b): the read cut opens the column switch with the word line.
+xp_csen_b csen_p csen_b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stacked pair into four column NAND3s, the replica and 17 fF of wire, 50 fF in 60 ps
+xp_csen_cut csen wlon_b csen_p vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as its stack partner
+xn_csen_b csen csen_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ end of the high phase, not timed
+xn_csen_cut csen wlon_b vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ read cut, 50 fF down in 20 ps
 
 * read strobe
-xn_read_clki read_b clki read_n1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small load, the chain sets the timing
-xn_read_ce read_n1 ce_latched read_n2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the stack top
-xn_read_we read_n2 we_latched_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the stack top
+xn_read_clki read_b clki read_n1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3-stack, starts the chain 40 ps after clki
+xn_read_ce read_n1 ce_latched read_n2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the stack top
+xn_read_we read_n2 we_latched_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the stack top
 xp_read_clki read_b clki vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ ends SAE at the falling clock
 xp_read_ce read_b ce_latched vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as the clki pfet
 xp_read_we read_b we_latched_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as the clki pfet
 xp_read read read_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the strobe NAND and the first chain stage, 14 fF
 xn_read read read_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ends SAE, so as strong as the pfet
 
-* Strobe setting: one line a stage, and the last stage drives read_late.
+* Strobe setting: one line a stage. The read cut is taken from the chain's input, and the two
+* stages hold SAE back until the word line and the column switch are off.
 xstrobe1 read strobe1 vdd vss hacsa_strobe_stage
-xstrobe2 strobe1 strobe2 vdd vss hacsa_strobe_stage
-xstrobe3 strobe2 read_late vdd vss hacsa_strobe_stage
+xstrobe2 strobe1 read_late vdd vss hacsa_strobe_stage
+xc_strobe_trim vss strobe1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 8 fF of gate, holds SAE at least 30 ps behind the switch cut at every corner
 
-xn_strobe_late strobe_b read_late strobe_n vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 2-stack into 25 fF of gates
-xn_strobe_read strobe_n read vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as the stack top
+* read cut: cut = read, wlon = not cut
+xp_cut_b cut_b read vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the 13 um cut inverter in 25 ps
+xn_cut_b cut_b read vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pfet
+xp_cut cut cut_b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ the 42 um wlon driver, 60 fF in 35 ps
+xn_cut cut cut_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ end of the cut, not timed
+xp_wlon wlon cut vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ back up in the low phase, not timed
+xn_wlon wlon cut vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 33 driver NANDs and 22 fF of wire, about 330 fF, down in 30 ps
+
+* The switch takes its cut from wlon itself, so it cannot open before the word-line cut starts.
+xp_wlon_b wlon_b wlon vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ the csen NOR's cut input, 25 fF in 25 ps
+xn_wlon_b wlon_b wlon vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ end of the cut, not timed
+
+xn_strobe_late strobe_b read_late strobe_n vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 2-stack into the 24 um SAE driver
+xn_strobe_read strobe_n read vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as the stack top
 xp_strobe_late strobe_b read_late vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ holds strobe_b in the chain's reset
-xp_strobe_read strobe_b read vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ends SAE at the falling clock, 30 fF in 50 ps
-xp_sae sae strobe_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight sense amplifiers and 17 fF of wire, 65 fF in 40 ps
-xn_sae sae strobe_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the pfet
+xp_strobe_read strobe_b read vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ ends SAE at the falling clock, 40 fF in 50 ps
+xp_sae sae strobe_b vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ eight sense amplifiers and 17 fF of wire, 170 fF once the tails invert, in 60 ps
+xn_sae sae strobe_b vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half the pfet
 
 * word-line replica
-* A copy of one 2-4 line and one word-line driver with 25% more load than the real ones,
-* so pchb falls only after every word line is down.
-xn_replica_wlen replica_line_b wlen replica_n1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as the 2-4 predecoder stack
-xn_replica_stack1 replica_n1 vdd replica_n2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as the 2-4 predecoder stack
-xn_replica_stack2 replica_n2 vdd vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as the 2-4 predecoder stack
-xp_replica_wlen replica_line_b wlen vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ as the 2-4 predecoder
-xc_replica_line vdd replica_line_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pfet gate load like the NOR pfets, seven NOR inputs and 12 fF of wire, plus 25%
-xp_replica_nor_q replica_nor_p vss vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the driver NOR, 3-8 input held selected
-xp_replica_nor_p replica_select replica_line_b replica_nor_p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the driver NOR
-xn_replica_nor replica_select replica_line_b vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ as the driver NOR
-xp_replica_mid replica_select_b replica_select vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the driver buffer
-xn_replica_mid replica_select_b replica_select vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as the driver buffer
-xp_replica_out replica_wl replica_select_b vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ as the driver output
-xn_replica_out replica_wl replica_select_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as the driver output
-xc_replica_wl vss replica_wl vss vss sky130_fd_pr__nfet_01v8 w=7 l=2 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ nfet gate load like the access gates, 120 fF, a word line plus 25%
+* One 2-4 line and one word-line driver at half scale, every device and load halved, with 25%
+* more load than the real ones, so pchb falls only after every word line is down. Half scale
+* keeps the timing and halves the energy.
+xn_replica_wlen replica_line_b wlen replica_n1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the 2-4 predecoder stack
+xn_replica_stack1 replica_n1 vdd replica_n2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the 2-4 predecoder stack
+xn_replica_stack2 replica_n2 vdd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the 2-4 predecoder stack
+xp_replica_wlen replica_line_b wlen vdd vdd sky130_fd_pr__pfet_01v8 w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ half the 2-4 predecoder
+xc_replica_line vdd replica_line_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pfet gate load like the NOR pfets, seven NOR inputs and 12 fF of wire, plus 25%, halved
+xp_replica_nor_q replica_nor_p vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the driver NOR, 3-8 input held selected
+xp_replica_nor_p replica_select replica_line_b replica_nor_p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the driver NOR
+xn_replica_nor replica_select replica_line_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half the driver NOR
+xp_replica_mid replica_select_b replica_select vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the driver NAND
+xp_replica_cut replica_select_b wlon vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the driver NAND
+xn_replica_mid replica_select_b replica_select replica_mid_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the driver NAND
+xn_replica_cut replica_mid_n wlon vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the driver NAND
+xp_replica_out replica_wl replica_select_b vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ half the driver output
+xn_replica_out replica_wl replica_select_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half the driver output
+xc_replica_wl vss replica_wl vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=2 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ nfet gate load like the access gates, 60 fF, half a word line plus 25%
 
 * bitline precharge, pchb = CLK1 | replica_wl
 xp_replica_wl_b replica_wl_b replica_wl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one NAND input, 13 fF
@@ -121,20 +140,53 @@ xn_pchb_replica pchb replica_wl_b pchb_n vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 
 xn_pchb_clock pchb_n clk1b_precharge vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as the stack top
 
 * column-select replica
-xn_replica_csen replica_csb csen replica_m1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the column decoder stack
-xn_replica_cs1 replica_m1 vdd replica_m2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the column decoder stack
-xn_replica_cs2 replica_m2 vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the column decoder stack
-xp_replica_csen replica_csb csen vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as the column decoder
-xc_replica_csb vss replica_csb vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 50 fF, a select line plus 50%, so the replica never opens first
-xp_replica_cs replica_cs replica_csb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as the column decoder output
-xn_replica_cs replica_cs replica_csb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as the column decoder output
-xc_replica_cs vss replica_cs vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 50 fF, a select line plus 50%, so the replica never opens first
+* One column of the decoder at half scale, each select line loaded by 12 switch gates (half of
+* the 16 real ones and 8 more for the 17 fF of wire) and driven by output devices a sixth of the
+* decoder's, so the replica never opens before the switch.
+xn_replica_csen replica_sel_b csen replica_m1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half the column decoder stack
+xn_replica_cs1 replica_m1 vdd replica_m2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half the column decoder stack
+xn_replica_cs2 replica_m2 vdd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half the column decoder stack
+xp_replica_csen replica_sel_b csen vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the column decoder
+xp_replica_a1 replica_sel_b vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drain load of the address pfets, held off
+xp_replica_a0 replica_sel_b vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drain load of the address pfets, held off
+xp_replica_cs_out replica_cs replica_sel_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the column decoder
+xn_replica_cs_out replica_cs replica_sel_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a sixth of the decoder's, so the replica falls last
+xp_replica_mid_cs replica_sel replica_sel_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the column decoder
+xn_replica_mid_cs replica_sel replica_sel_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half the column decoder
+xp_replica_csb_out replica_csb replica_sel vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a sixth of the decoder's, so the replica rises last
+xn_replica_csb_out replica_csb replica_sel vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ half the column decoder
+xc_replica_cs0 vss replica_cs vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a switch nfet's gate
+xc_replica_cs1 vss replica_cs vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a switch nfet's gate
+xc_replica_cs2 vss replica_cs vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a switch nfet's gate
+xc_replica_cs3 vss replica_cs vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a switch nfet's gate
+xc_replica_cs4 vss replica_cs vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a switch nfet's gate
+xc_replica_cs5 vss replica_cs vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a switch nfet's gate
+xc_replica_cs6 vss replica_cs vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a switch nfet's gate
+xc_replica_cs7 vss replica_cs vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a switch nfet's gate
+xc_replica_cs8 vss replica_cs vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a switch nfet's gate
+xc_replica_cs9 vss replica_cs vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a switch nfet's gate
+xc_replica_cs10 vss replica_cs vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a switch nfet's gate
+xc_replica_cs11 vss replica_cs vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a switch nfet's gate
+xc_replica_csb0 vdd replica_csb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ a switch pfet's gate
+xc_replica_csb1 vdd replica_csb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ a switch pfet's gate
+xc_replica_csb2 vdd replica_csb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ a switch pfet's gate
+xc_replica_csb3 vdd replica_csb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ a switch pfet's gate
+xc_replica_csb4 vdd replica_csb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ a switch pfet's gate
+xc_replica_csb5 vdd replica_csb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ a switch pfet's gate
+xc_replica_csb6 vdd replica_csb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ a switch pfet's gate
+xc_replica_csb7 vdd replica_csb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ a switch pfet's gate
+xc_replica_csb8 vdd replica_csb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ a switch pfet's gate
+xc_replica_csb9 vdd replica_csb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ a switch pfet's gate
+xc_replica_csb10 vdd replica_csb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ a switch pfet's gate
+xc_replica_csb11 vdd replica_csb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ a switch pfet's gate
 
-* data-line precharge, dpchb = CLK1 | replica_cs
+* data-line precharge, dpchb = CLK1 | replica_cs | not replica_csb
 xp_replica_cs_b replica_cs_b replica_cs vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one NAND input, 7 fF
 xn_replica_cs_b replica_cs_b replica_cs vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ half the pfet
 xp_dpchb_clock dpchb clk1b_precharge vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ precharge off, 57 fF in 50 ps, before the switch closes
 xp_dpchb_replica dpchb replica_cs_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ only holds dpchb high after CLK1 falls
-xn_dpchb_replica dpchb replica_cs_b dpchb_n vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ precharge on, a 2-stack into 57 fF in 80 ps
-xn_dpchb_clock dpchb_n clk1b_precharge vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as the stack top
+xp_dpchb_replica_b dpchb replica_csb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ only holds dpchb high after CLK1 falls
+xn_dpchb_replica_b dpchb replica_csb dpchb_n1 vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ precharge on, a 3-stack into 57 fF in 80 ps
+xn_dpchb_replica dpchb_n1 replica_cs_b dpchb_n2 vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ as the stack top
+xn_dpchb_clock dpchb_n2 clk1b_precharge vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ as the stack top
 .ends hacsa_control

@@ -30,8 +30,9 @@ reading of the plan. A later part that is not built yet is named as such.
      - The strobe chain starts from the internal clock qualified by latched CE and not WE, and
        SAE is ANDed with the chain input, so it is a pulse in the high phase of reads. SAE is in
        LCLK.
-     - function bench (Q changes outside a read), access bench (write then read, idle then read)
-       at every corner.
+     - function bench (Q changes outside a read) at every corner; control bench (no SAE pulse in
+       the write and idle cycles, row word_line_rules) at every corner. The access bench reads
+       after a write, after a read and after an idle cycle, but judges only the reads.
    * - R3
      - Latches closed by an OR after the internal clock closed 0.4 to 0.9 ns after the pin at
        ss, -40 C, later than a flip-flop driving the address changes it.
@@ -63,7 +64,10 @@ reading of the plan. A later part that is not built yet is named as such.
        can settle to the read data.
      - medium
      - Every bench checks 100 ps into the run that each node set with .ic holds its level.
-     - function, access and power benches (init errors).
+     - function bench (its errors) at every corner. Until the rows init_state_access,
+       init_state_access_tt, init_state_split, init_state_power, init_state_control and
+       init_state_sense came in (review row V6), the access and power benches' counts fed only
+       read_mismatch and were judged nowhere else.
    * - R8
      - The first offset allocation used the whole stretch bar, and a 40-sample sigma has an 11%
        standard error.
@@ -104,7 +108,8 @@ reading of the plan. A later part that is not built yet is named as such.
      - high
      - The internal clock is added to the LCLK OR. The function bench has idle cycles with CE,
        WE, A and D changed in the high phase, and later reads catch a stray write.
-     - function bench (four idle cycles), access bench (one idle cycle before a read).
+     - function bench (eight idle cycles), access bench (two idle cycles, each before a read),
+       control bench (one idle cycle).
    * - R14
      - Nothing held the cell's write margin under mismatch. A cell with 3 sigma of write margin
        at sf, -40 C would pass every row and about 1.4 cells in a macro would not flip.
@@ -112,3 +117,116 @@ reading of the plan. A later part that is not built yet is named as such.
      - Static write margin of the cell, held to sigma/mean of at most 1/6 over 40 fixed-seed
        samples at sf, -40 C, 1.62 V, and the cell sized for both margins.
      - write_margin bench, project row write_margin_mismatch.
+
+Review of the first cut
+-----------------------
+
+The first cut was then read at the waveform level, with its supply power split by block. Rows
+V1 to V11 are that review's findings, and W1 to W5 come from a reading of the revised plan.
+Figures quoted here are from ``signoff sim`` runs named in doc/design_notes.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1, W1
+     - The read word line fell 0.59 ns after SAE at tt, because the cut ran through WLEN, the
+       predecoders and the drivers. Every half-selected bitline reached 0 V, and the SA's
+       kickback reached a connected cell.
+     - high
+     - The cut has its own path. The read NAND drives a cut buffer and WLON, a line into every
+       word-line driver, whose middle stage is now a NAND of the row select and WLON. The column
+       switch takes its cut from WLON through CSEN. SAE follows two chain stages later.
+     - project rows word_line_cut and switch_cut (access bench, every read, both ends of the
+       temperature range) and dl_precharge_after_switch; half_select_swing, which is not met at
+       ff, -40 C and stands on signoff/pending.
+   * - V2
+     - The strobe fired 0.40 to 0.61 ns after the word line, for a split of 455 to 660 mV.
+     - high
+     - The read window is now set by the cut. It is about 0.15 ns at tt, and the smallest split
+       over the five corners' points is about 170 mV at fs, 125 C, 1.62 V.
+     - split and read_mismatch rows; access bench over every read kind.
+   * - V3
+     - CS lines carry 16 switch gates but the control bench loaded 33 fF; CS lagged CSB by 0.2
+       to 0.31 ns, and DPCHB turned on before the switch nfet was off in writes.
+     - high
+     - The decoder drives CS from one inverter and CSB from two, each sized for its line. The
+       replica carries 40 switch gates on each line with output devices half the decoder's, and
+       DPCHB waits for both replica lines. The control bench now loads every line with its next
+       stage: eight hacsa_periph blocks on their bitline loads, word-line loads as in the macro.
+     - project row dl_precharge_after_switch (control bench, every corner).
+   * - V4
+     - The SA tail floated between strobes, so a read after a read split less than one after a
+       write, and the access bench only read after writes.
+     - medium
+     - A pfet pulls the tail to VDD while SAE is low. The access bench reads each value after a
+       write, after a read and after an idle cycle, and takes split and access over all six.
+     - access bench (split, access, access_tt, read_mismatch); offset bench rerun.
+   * - V5
+     - The sf files make the nfet fast, so the mismatch rows sat on the milder skews.
+     - medium
+     - The locked rows run read_mismatch also at fs and read_snm_mismatch also at sf.
+     - read_mismatch, read_snm_mismatch.
+   * - V6
+     - The rule-5 state check gated only the mismatch reads.
+     - medium
+     - Rows hold init_errors to 0 at every point of the split, access, write and power rows and
+       in the control and sense benches.
+     - init_state_access, init_state_access_tt, init_state_split, init_state_power,
+       init_state_control, init_state_sense.
+   * - V7
+     - CI took 242 CPU-minutes.
+     - medium
+     - Function bench at 5 ns high and 3 ns low, a 400 ps maximum step in every macro bench, the
+       control bench without its fixed 10 ps step, read kinds folded into one access deck.
+     - the README's run times; ci_run_time stays on signoff/pending until a run meets 180.
+   * - V8
+     - No bench tested setup.
+     - medium
+     - Every other cycle of the function bench has its inputs settle at the pins 0.5 ns before
+       the clock pin's edge.
+     - function, function_tt.
+   * - V9
+     - Wire loads were missing on LCLK, LCLKB, the latch outputs and WLEN.
+     - low
+     - Added from the plan's wire estimate, with WLON.
+     - every macro bench.
+   * - V10
+     - Unit tests of the measurements passed mutants, and the SA benches included the periphery
+       themselves.
+     - low
+     - Known-answer, both-orders and garbled-input tests; the offset and sense benches take the
+       periphery from the netlist that signoff supplies.
+     - unit tests; offset and sense benches.
+   * - V11
+     - A transient that stopped early left the rule-5 loop unbounded.
+     - medium
+     - The loop is bounded by the time vector's length, and a macro deck whose transient ends
+       early quits with an error.
+     - every macro bench and the control bench.
+   * - W2
+     - At a 3.4 mV offset the sense amplifiers need about 3.5 pJ a read, so 0.35 mW could not be
+       met.
+     - medium
+     - Target 0.45 mW; the SA core keeps its sizes (offset sigma 3.2 mV at tt).
+     - power bench.
+   * - W3
+     - The run list priced at the first cut's costs came to about 217 CPU-minutes.
+     - high
+     - Same levers as V7.
+     - the README's run times.
+   * - W4
+     - The model's split ignored the data line's lag behind the bitline through the switch.
+     - medium
+     - Comes with the read-path model, not built yet.
+     - model_split, pending.
+   * - W5
+     - A bound on the mean of 20 mismatch samples passes or fails by chance.
+     - medium
+     - One trim search with mismatch off on the extracted block, at tt and sf.
+     - project row offset_systematic of signoff/hacsa_periph.toml.

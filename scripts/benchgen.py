@@ -11,15 +11,25 @@ ADDRESS_BITS = 7
 
 EDGE_NS = 0.1
 
-# ngspice caps its time step at the print step unless a larger maximum is given
-MAX_STEP_PS = 100
+# ngspice caps its time step at the print step unless a larger maximum is given. The edges
+# set their own steps, so 400 ps only bounds the quiet parts of a cycle.
+MAX_STEP_PS = 400
 INPUT_DELAY_NS = 0.5
+# A late input starts to move this long before its clock edge at the source. With the kit
+# buffers' delay (about 0.1 ns each, 0.15 ns to settle) it has settled at the pin 0.5 ns ahead
+# of the clock pin's edge, which tests the datasheet's setup time.
+SETUP_SOURCE_NS = 0.65
 
 # instance and node names inside the blocks, for .ic and probes
 CELL_IN_COLUMN = "xcell{row}"
 CELL_IN_LITE = "xcell"
 LATCH_STATE = ("stored", "stored_b")
 SENSE_STATE = ("xsense.stored", "xsense.stored_b")
+# The sense amplifier's precharged nodes and the SR latch inputs are set as well, so the operating
+# point has one answer for them.
+SENSE_HIGH = ("xsense.sense_dl", "xsense.sense_dlb", "xsense.x_dl", "xsense.x_dlb", "xsense.tail",
+              "xsense.set_b", "xsense.reset_b")
+SENSE_LOW = ("xsense.set", "xsense.reset")
 CONTROL_LATCHES = ("xlatch_ce", "xlatch_we")
 
 INCLUDES = [
@@ -38,6 +48,7 @@ class Cycle:
     address: int
     data: int
     checked: int = 0  # bits of Q that this read must return
+    late: bool = False  # inputs settle at the setup limit instead of moving at the hold limit
 
 
 def row_of(address):
@@ -85,7 +96,10 @@ class Bench:
         points = [(0.0, values[0])]
         for k in range(1, len(values)):
             if values[k] != values[k - 1]:
-                start = self.rise_ns(k - 1) + INPUT_DELAY_NS
+                if self.cycles[k].late:
+                    start = self.rise_ns(k) - SETUP_SOURCE_NS - EDGE_NS
+                else:
+                    start = self.rise_ns(k - 1) + INPUT_DELAY_NS
                 points.append((start, values[k - 1]))
                 points.append((start + EDGE_NS, values[k]))
         text = " ".join(f"{t:.3f}n {'{vdd}' if v else '0'}" for t, v in points)
@@ -125,6 +139,8 @@ class Bench:
             value = (self.q_start >> i) & 1
             nodes += [(f"xm.xperiph{i}.{SENSE_STATE[0]}", value),
                       (f"xm.xperiph{i}.{SENSE_STATE[1]}", 1 - value)]
+            nodes += [(f"xm.xperiph{i}.{node}", 1) for node in SENSE_HIGH]
+            nodes += [(f"xm.xperiph{i}.{node}", 0) for node in SENSE_LOW]
         return nodes
 
     def netlist(self):
@@ -163,12 +179,23 @@ class Bench:
             out.append(f".ic v({node})={'{vdd}' if value else '0'}")
         return out
 
+    def tran(self, step_ps):
+        """Control lines that run the transient and stop the deck if it ends early."""
+        stop = f"{self.stop_ns:.1f}n"
+        return [f"tran {step_ps}p {stop} 0 {MAX_STEP_PS}p",
+                "let last = length(time) - 1",
+                f"if time[last] < {self.stop_ns * 0.999:.4f}n",
+                'echo "error: the transient stopped at $&time[$&last] s"',
+                "quit 1",
+                "end"]
+
     @staticmethod
     def init_index(after_ps=100):
         """Control lines that set k to the first time point at least `after_ps` into the run.
         The time steps are not uniform, because ngspice's interpolated output misbehaves once the
-        step may exceed the print step."""
-        return ["let k = 0", f"while time[k] < {after_ps}p", "let k = k + 1", "end"]
+        step may exceed the print step. The loop is bounded by the vector's length."""
+        return ["let k = 0", "let last = length(time) - 1",
+                "while k < last", f"if time[k] ge {after_ps}p", "break", "end", "let k = k + 1", "end"]
 
     def init_check(self, filename):
         """Control lines that print every .ic node at the time point k."""

@@ -18,6 +18,14 @@ SEGMENT_FF = BIT_WIDTH_UM * WIRE_FF_PER_UM
 SEGMENT_OHM = BIT_WIDTH_UM * WIRE_OHM_PER_UM
 ACROSS_FF = BITS * SEGMENT_FF
 
+# wire from the control block: the latch clocks reach all 17 latches (about 120 um), the address
+# latch outputs run to the predecoders and the column decoder (about 100 um), each data latch sits
+# by its write driver (about 25 um), and wlen and wlon run 50 um to the row decoder
+LATCH_CLOCK_FF = 120 * WIRE_FF_PER_UM
+ADDRESS_FF = 100 * WIRE_FF_PER_UM
+DATA_FF = 25 * WIRE_FF_PER_UM
+ENABLE_FF = 50 * WIRE_FF_PER_UM
+
 
 def far_row_value(column):
     """Checkerboard value of the far-row cell in physical column `column`."""
@@ -34,7 +42,7 @@ def lines():
     add(".subckt hacsa_macro " + " ".join(ports))
     add("")
     add("* control and input latches")
-    add("xcontrol clk ce we lclk lclkb wlen wen sae csen pchb dpchb vdd vss hacsa_control")
+    add("xcontrol clk ce we lclk lclkb wlen wlon wen sae csen pchb dpchb vdd vss hacsa_control")
     for i in range(7):
         add(f"xlatch_a{i} a{i} lclk lclkb al{i} alb{i} vdd vss hacsa_latch")
     for i in range(BITS):
@@ -43,10 +51,22 @@ def lines():
     add("* decoders")
     address = " ".join(f"al{i} alb{i}" for i in range(2, 7))
     word_lines = " ".join(f"wl{r}" for r in range(ROWS))
-    add(f"xrow {address} wlen {word_lines} vdd vss hacsa_row_decoder")
+    add(f"xrow {address} wlen wlon {word_lines} vdd vss hacsa_row_decoder")
     selects = " ".join(f"cs{c}" for c in range(COLUMNS))
     selects_b = " ".join(f"cs{c}b" for c in range(COLUMNS))
     add(f"xcolumn_decoder al0 alb0 al1 alb1 csen {selects} {selects_b} vdd vss hacsa_col_decoder")
+    add("")
+    add("* wire on the latch clocks, latch outputs and word-line enables")
+    for net in ["lclk", "lclkb"]:
+        add(f"cwire_{net} {net} vss {LATCH_CLOCK_FF:.1f}f")
+    for i in range(7):
+        for net in (f"al{i}", f"alb{i}"):
+            add(f"cwire_{net} {net} vss {ADDRESS_FF:.1f}f")
+    for i in range(BITS):
+        for net in (f"di{i}", f"dib{i}"):
+            add(f"cwire_{net} {net} vss {DATA_FF:.1f}f")
+    for net in ["wlen", "wlon"]:
+        add(f"cwire_{net} {net} vss {ENABLE_FF:.1f}f")
     add("")
     add("* wire across the eight bits on the control lines")
     for net in ["pchb", "dpchb", "wen", "sae", "csen"] + [f"cs{c}" for c in range(COLUMNS)] \

@@ -35,8 +35,7 @@ def main():
     saved = ["vdd_macro"] + [node for node, _ in b.ic_nodes()]
     start, stop = b.rise_ns(WARM_UP), b.rise_ns(WARM_UP + MEASURED)
     control = [
-        ".control", f"tran {STEP_PS}p {b.stop_ns:.1f}n 0 {bg.MAX_STEP_PS}p",
-        "let half = v(vdd_macro)[0] / 2", "let init_errors = 0",
+        ".control", *b.tran(STEP_PS), "let half = v(vdd_macro)[0] / 2", "let init_errors = 0",
     ]
     control += b.init_index() + b.init_count("init_errors")
     control += [

@@ -14,7 +14,7 @@ import gen_row_decoder as grd
 def drivers(text):
     """Map each word line to the two predecoder lines on its driver."""
     found = {}
-    for pb, qb, wl in re.findall(r"^xdriver\d+ (\S+) (\S+) (\S+) vdd vss hacsa_wl_driver$", text, re.M):
+    for pb, qb, wl in re.findall(r"^xdriver\d+ (\S+) (\S+) wlon (\S+) vdd vss hacsa_wl_driver$", text, re.M):
         found[wl] = (pb, qb)
     return found
 
@@ -42,16 +42,17 @@ class RowDecoderWiring(unittest.TestCase):
 
     def test_line_wire_load(self):
         loads = dict(re.findall(r"^cwire_(\S+) \S+ vss (\S+)f$", self.text, re.M))
-        self.assertEqual(len(loads), 12)
+        self.assertEqual(len(loads), 13)
+        self.assertAlmostEqual(float(loads["wlon"]), 12.2, places=1)
         self.assertAlmostEqual(float(loads["p0b"]), 12.2, places=1)
 
     def test_ports_in_interface_order(self):
         header = re.search(r"^\.subckt hacsa_row_decoder (.*)$", self.text, re.M).group(1).split()
         address = "a2 a2b a3 a3b a4 a4b a5 a5b a6 a6b".split()
         self.assertEqual(header[:10], address)
-        self.assertEqual(header[10], "wlen")
-        self.assertEqual(header[11:43], [f"wl{r}" for r in range(32)])
-        self.assertEqual(header[43:], ["vdd", "vss"])
+        self.assertEqual(header[10:12], ["wlen", "wlon"])
+        self.assertEqual(header[12:44], [f"wl{r}" for r in range(32)])
+        self.assertEqual(header[44:], ["vdd", "vss"])
 
     def test_first_line_says_generated(self):
         with tempfile.TemporaryDirectory() as folder:
