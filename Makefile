@@ -71,3 +71,10 @@ CROSSINGS_FLAGS ?=
 
 crossings:
 	SIGNOFF=$(SIGNOFF) $(PYTHON) scripts/crossings.py $(CROSSINGS_FLAGS)
+
+# supply power split by block, typical, outside CI
+.PHONY: power-split
+
+power-split:
+	$(SIGNOFF) sim signoff/hacsa.toml power --corner tt --samples 0 --out build/power -j 1
+	$(PYTHON) scripts/power_split.py build/power/spec/power/tt build/power_split
