@@ -49,8 +49,8 @@ xdut bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 cs0 0 0 0 cs0b vdd vdd vdd pchb dpchb 0
 xload_q 0 q 0 0 vdd_bench vdd_bench open_q sky130_fd_sc_hd__dfxtp_1
 cwire_q q 0 10f
 
-.ic v(xdut.xsense.stored)=0 v(xdut.xsense.stored_b)={vdd}
-.save v(vdd) v(sae) v(cs0) v(cs0b) v(q) v(xdut.xsense.sense_dl) v(xdut.xsense.sense_dlb) v(xdut.xsense.stored) v(xdut.xsense.stored_b)
+.ic v(xdut.xsense_stored)=0 v(xdut.xsense_stored_b)={vdd}
+.save v(vdd) v(sae) v(cs0) v(cs0b) v(q) v(xdut.xsense_sense_dl) v(xdut.xsense_sense_dlb) v(xdut.xsense_stored) v(xdut.xsense_stored_b)
 
 .control
 let init_errors = 0
@@ -80,10 +80,10 @@ alterparam trim = 5m
 reset
 tran 5p 6.5n
 let half = v(vdd)[0] / 2
-let apart_one = v(xdut.xsense.sense_dlb) - v(xdut.xsense.sense_dl)
-let apart_zero = v(xdut.xsense.sense_dl) - v(xdut.xsense.sense_dlb)
-meas tran stored_early find v(xdut.xsense.stored) at=100p
-meas tran stored_b_early find v(xdut.xsense.stored_b) at=100p
+let apart_one = v(xdut.xsense_sense_dlb) - v(xdut.xsense_sense_dl)
+let apart_zero = v(xdut.xsense_sense_dl) - v(xdut.xsense_sense_dlb)
+meas tran stored_early find v(xdut.xsense_stored) at=100p
+meas tran stored_b_early find v(xdut.xsense_stored_b) at=100p
 let init_errors = init_errors + (stored_early gt half) + (stored_b_early lt half)
 meas tran fire_one when v(sae)=$&half rise=1
 meas tran apart_one_at when apart_one=$&half rise=1
@@ -131,10 +131,10 @@ alterparam trim = 100m
 reset
 tran 5p 6.5n
 let half = v(vdd)[0] / 2
-let apart_one = v(xdut.xsense.sense_dlb) - v(xdut.xsense.sense_dl)
-let apart_zero = v(xdut.xsense.sense_dl) - v(xdut.xsense.sense_dlb)
-meas tran stored_early find v(xdut.xsense.stored) at=100p
-meas tran stored_b_early find v(xdut.xsense.stored_b) at=100p
+let apart_one = v(xdut.xsense_sense_dlb) - v(xdut.xsense_sense_dl)
+let apart_zero = v(xdut.xsense_sense_dl) - v(xdut.xsense_sense_dlb)
+meas tran stored_early find v(xdut.xsense_stored) at=100p
+meas tran stored_b_early find v(xdut.xsense_stored_b) at=100p
 let init_errors = init_errors + (stored_early gt half) + (stored_b_early lt half)
 meas tran fire_one when v(sae)=$&half rise=1
 meas tran apart_one_at when apart_one=$&half rise=1

@@ -20,16 +20,17 @@ INPUT_DELAY_NS = 0.5
 # of the clock pin's edge, which tests the datasheet's setup time.
 SETUP_SOURCE_NS = 0.65
 
-# instance and node names inside the blocks, for .ic and probes
+# instance and node names inside the blocks, for .ic and probes. The periphery of a bit is
+# simulated from its extracted netlist, which is flat: the sense amplifier's node x/n is x_n there.
 CELL_IN_COLUMN = "xcell{row}"
 CELL_IN_LITE = "xcell"
 LATCH_STATE = ("stored", "stored_b")
-SENSE_STATE = ("xsense.stored", "xsense.stored_b")
+SENSE_STATE = ("xsense_stored", "xsense_stored_b")
 # The sense amplifier's precharged nodes and the SR latch inputs are set as well, so the operating
 # point has one answer for them.
-SENSE_HIGH = ("xsense.sense_dl", "xsense.sense_dlb", "xsense.x_dl", "xsense.x_dlb", "xsense.tail",
-              "xsense.set_b", "xsense.reset_b")
-SENSE_LOW = ("xsense.set", "xsense.reset")
+SENSE_HIGH = ("xsense_sense_dl", "xsense_sense_dlb", "xsense_x_dl", "xsense_x_dlb", "xsense_tail",
+              "xsense_set_b", "xsense_reset_b")
+SENSE_LOW = ("xsense_set", "xsense_reset")
 CONTROL_LATCHES = ("xlatch_ce", "xlatch_we")
 
 INCLUDES = [

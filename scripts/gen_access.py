@@ -58,7 +58,7 @@ def main():
     b = bench()
     far_cell = f"xm.xcolumn{bg.FAR_BIT}_{{column}}.{bg.CELL_IN_COLUMN.format(row=bg.FAR_ROW)}"
     periph = f"xm.xperiph{bg.FAR_BIT}"
-    tail = f"{periph}.xsense.tail"
+    tail = f"{periph}.xsense_tail"
     far_word_line = f"xm.wf{bg.FAR_BIT}"
     bitlines = {c: (f"xm.bl{bg.FAR_BIT}_{c}", f"xm.blb{bg.FAR_BIT}_{c}") for c in range(bg.COLUMNS)}
     probes = ["clk", "vdd_macro", "xm.sae", tail, far_word_line] + [f"q{i}" for i in range(bg.BITS)]

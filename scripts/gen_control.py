@@ -53,10 +53,12 @@ def ic_nodes():
     nodes = [("xcontrol.xlatch_ce", ce), ("xcontrol.xlatch_we", we)]
     nodes += [(f"xlatch_a{i}", address >> i & 1) for i in range(7)]
     nodes += [(f"xlatch_d{i}", 0) for i in range(BITS)]
-    nodes += [(f"xperiph{b}.xsense", 0) for b in range(BITS)]
     out = []
     for latch, value in nodes:
         out += [(f"{latch}.stored", value), (f"{latch}.stored_b", 1 - value)]
+    # the periphery is simulated from its extracted netlist, where the SR latch's nodes are flat
+    for b in range(BITS):
+        out += [(f"xperiph{b}.xsense_stored", 0), (f"xperiph{b}.xsense_stored_b", 1)]
     return out
 
 
