@@ -129,20 +129,20 @@ ROWS = [
         Strip(1, 0.15, ["sense_dlb", "vdd", "x_dlb"], ["sae", "sae"])]),
     Row("output_p", "p", [
         device(3, 0.15, "vdd", "vdd", "vdd"),
-        Strip(1.5, 0.15, ["vdd", "stored", "vdd", "set_b"], ["set_b", "stored_b", "set"]),
-        Strip(0.84, 0.15, ["vdd", "set"], ["sense_dl"]),
-        Strip(0.84, 0.15, ["reset", "vdd"], ["sense_dlb"]),
-        Strip(1.5, 0.15, ["reset_b", "vdd", "stored_b", "vdd"], ["reset", "stored", "reset_b"]),
+        Strip(2.5, 0.15, ["vdd", "stored", "vdd", "set_b"], ["set_b", "stored_b", "set"]),
+        Strip(1.26, 0.15, ["vdd", "set"], ["sense_dl"]),
+        Strip(1.26, 0.15, ["reset", "vdd"], ["sense_dlb"]),
+        Strip(2.5, 0.15, ["reset_b", "vdd", "stored_b", "vdd"], ["reset", "stored", "reset_b"]),
         # q on the inner side, so the sense lane over this end passes a supply, as over the dummy
         Strip(3, 0.15, ["q", "vdd"], ["stored_b"])]),
     Row("output_n", "n", [
-        device(1.5, 0.15, "vss", "vss", "vss"),
-        Strip(2, 0.15, ["stored", "set_mid", "vss"], ["stored_b", "set_b"]),
-        Strip(2, 0.15, ["vss", "set"], ["sense_dl"]),
-        Strip(0.84, 0.15, ["set_b", "vss", "reset_b"], ["set", "reset"]),
-        Strip(2, 0.15, ["reset", "vss"], ["sense_dlb"]),
-        Strip(2, 0.15, ["vss", "reset_mid", "stored_b"], ["reset_b", "stored"]),
-        Strip(1.5, 0.15, ["q", "vss"], ["stored_b"])]),
+        device(3, 0.15, "vss", "vss", "vss"),
+        Strip(3, 0.15, ["stored", "set_mid", "vss"], ["stored_b", "set_b"]),
+        Strip(3, 0.15, ["vss", "set"], ["sense_dl"]),
+        Strip(2, 0.15, ["set_b", "vss", "reset_b"], ["set", "reset"]),
+        Strip(3, 0.15, ["reset", "vss"], ["sense_dlb"]),
+        Strip(3, 0.15, ["vss", "reset_mid", "stored_b"], ["reset_b", "stored"]),
+        Strip(3, 0.15, ["q", "vss"], ["stored_b"])]),
 ]
 
 PORTS = ("bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 cs0 cs1 cs2 cs3 cs0b cs1b cs2b cs3b "
@@ -174,7 +174,7 @@ HOME = {net: "left" if net < MIRROR[net] else "right" for net in BRIDGES}
 FIXED_LANES = {("dl", "left"): 2}
 
 # Shared nets that get a lane on each side rather than one on the centre line.
-DOUBLED = ["vdd", "vss", "sae", "wenb", "q"]
+DOUBLED = ["vdd", "vss", "sae", "wenb"]
 FLIP = {"left": "right", "right": "left"}
 
 
