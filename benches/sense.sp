@@ -78,7 +78,7 @@ alterparam open_at = $&open_at
 * 5 mV each way
 alterparam trim = 5m
 reset
-tran 5p 6.5n
+tran 5p 7.5n
 let half = v(vdd)[0] / 2
 let apart_one = v(xdut.xsense_sense_dlb) - v(xdut.xsense_sense_dl)
 let apart_zero = v(xdut.xsense_sense_dl) - v(xdut.xsense_sense_dlb)
@@ -129,7 +129,7 @@ echo "q_5mv_ns = $&q_delay"
 * 100 mV each way, a typical read
 alterparam trim = 100m
 reset
-tran 5p 6.5n
+tran 5p 7.5n
 let half = v(vdd)[0] / 2
 let apart_one = v(xdut.xsense_sense_dlb) - v(xdut.xsense_sense_dl)
 let apart_zero = v(xdut.xsense_sense_dl) - v(xdut.xsense_sense_dlb)
