@@ -188,7 +188,9 @@ class Bench:
                 f"if time[last] < {self.stop_ns * 0.999:.4f}n",
                 'echo "error: the transient stopped at $&time[$&last] s"',
                 "quit 1",
-                "end"]
+                "end",
+                "let points = length(time)",
+                'echo "transient time points: $&points"']
 
     @staticmethod
     def init_index(after_ps=100):

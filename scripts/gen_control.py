@@ -147,6 +147,7 @@ def control():
     stop = rise(len(CYCLES))
     out = [".control", f"tran {STEP_PS}p {stop:.0f}n 0 {MAX_STEP_PS}p", "let last = length(time) - 1",
            f"if time[last] < {stop * 0.999:.3f}n", 'echo "error: the transient stopped early"', "quit 1", "end",
+           "let points = length(time)", 'echo "transient time points: $&points"',
            "let half = v(vdd_macro)[0] / 2",
            "let tenth = v(vdd_macro)[0] / 10", "let near_top = v(vdd_macro)[0] - tenth"]
 
