@@ -32,6 +32,11 @@ SENSE_HIGH = ("xsense_sense_dl", "xsense_sense_dlb", "xsense_x_dl", "xsense_x_dl
               "xsense_set_b", "xsense_reset_b")
 SENSE_LOW = ("xsense_set", "xsense_reset")
 CONTROL_LATCHES = ("xlatch_ce", "xlatch_we")
+# control lines and clock nodes in the low phase
+LOW_PHASE = [("lclk", 0), ("lclkb", 1), ("wlen", 0), ("wlon", 1), ("wen", 0), ("sae", 0), ("csen", 0),
+             ("pchb", 0), ("dpchb", 0)]
+LOW_PHASE_CONTROL = [("clki", 0), ("clkib", 1), ("clk1b_latch", 1), ("clk1b_precharge", 1), ("row_quiet", 1),
+                     ("bit_quiet", 1), ("read", 0), ("read_b", 1), ("cut", 0), ("cut_b", 1), ("strobe_b", 1)]
 
 INCLUDES = [
     "../circuits/hacsa_periph.sp",
@@ -136,6 +141,24 @@ class Bench:
         for latch, value in zip(CONTROL_LATCHES, (first.ce, first.we)):
             nodes += [(f"xm.xcontrol.{latch}.{LATCH_STATE[0]}", value),
                       (f"xm.xcontrol.{latch}.{LATCH_STATE[1]}", 1 - value)]
+        # The transient starts from these values alone, so the macro's input pins start at
+        # their first levels too, and the latches do not see a false edge while the bench's
+        # buffers come up.
+        nodes.append(("clk", 0))
+        nodes += [("ce", first.ce), ("we", first.we)]
+        nodes += [(f"a{i}", (first.address >> i) & 1) for i in range(ADDRESS_BITS)]
+        nodes += [(f"d{i}", (first.data >> i) & 1) for i in range(BITS)]
+        # Nodes that start at 0 V come up through the latch clock's pfets, and at fs, 125 C the
+        # half-open latches then dragged every high stored_b to VDD/2. The control lines and the
+        # latch outputs therefore start at their low-phase levels.
+        nodes += [(f"xm.{net}", level) for net, level in LOW_PHASE]
+        nodes += [(f"xm.xcontrol.{net}", level) for net, level in LOW_PHASE_CONTROL]
+        for i in range(ADDRESS_BITS):
+            value = (first.address >> i) & 1
+            nodes += [(f"xm.al{i}", value), (f"xm.alb{i}", 1 - value)]
+        for i in range(BITS):
+            value = (first.data >> i) & 1
+            nodes += [(f"xm.di{i}", value), (f"xm.dib{i}", 1 - value)]
         for i in range(BITS):
             value = (self.q_start >> i) & 1
             nodes += [(f"xm.xperiph{i}.{SENSE_STATE[0]}", value),
@@ -183,7 +206,7 @@ class Bench:
     def tran(self, step_ps):
         """Control lines that run the transient and stop the deck if it ends early."""
         stop = f"{self.stop_ns:.1f}n"
-        return [f"tran {step_ps}p {stop} 0 {MAX_STEP_PS}p",
+        return [f"tran {step_ps}p {stop} 0 {MAX_STEP_PS}p uic",
                 "let last = length(time) - 1",
                 f"if time[last] < {self.stop_ns * 0.999:.4f}n",
                 'echo "error: the transient stopped at $&time[$&last] s"',
