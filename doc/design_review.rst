@@ -144,12 +144,15 @@ Figures quoted here are from ``signoff sim`` runs named in doc/design_notes.md.
        switch takes its cut from WLON through CSEN. SAE follows two chain stages later.
      - project rows word_line_cut and switch_cut (access bench, every read, both ends of the
        temperature range) and dl_precharge_after_switch; half_select_swing, which is not met at
-       ff, -40 C and stands on signoff/pending.
+       the cold points (882 mV at ff, -40 C, 1.98 V with the drawn periphery) and stands on
+       signoff/pending with three recorded attempts.
    * - V2
      - The strobe fired 0.40 to 0.61 ns after the word line, for a split of 455 to 660 mV.
      - high
-     - The read window is now set by the cut. It is about 0.15 ns at tt, and the smallest split
-       over the five corners' points is about 170 mV at fs, 125 C, 1.62 V.
+     - The read window is now set by the cut. It is about 0.15 ns at tt. With the drawn
+       periphery's heavier data lines the smallest split over the points of the five corners is
+       about 116 mV (fs, 125 C, 1.62 V), and read access at tt is 1.43 ns, not the 0.9 ns hoped
+       for, because the drawn sense amplifier's Q path is slower than its schematic.
      - split and read_mismatch rows; access bench over every read kind.
    * - V3
      - CS lines carry 16 switch gates but the control bench loaded 33 fF; CS lagged CSB by 0.2
@@ -183,7 +186,10 @@ Figures quoted here are from ``signoff sim`` runs named in doc/design_notes.md.
      - CI took 242 CPU-minutes.
      - medium
      - Function bench at 5 ns high and 3 ns low, a 400 ps maximum step in every macro bench, the
-       control bench without its fixed 10 ps step, read kinds folded into one access deck.
+       control bench without its fixed 10 ps step, read kinds folded into one access deck. The
+       macro benches start their transient from their .ic values (uic), because the cold
+       operating points with the drawn periphery ran past signoff's 30 minutes, and ngspice reads
+       the kit's models in its hs mode.
      - the README's run times; ci_run_time stays on signoff/pending until a run meets 180.
    * - V8
      - No bench tested setup.

@@ -14,8 +14,10 @@ POINTS = re.compile(r"^transient time points: (\d+)", re.M)
 
 
 def runs(folder):
-    for command in sorted(Path(folder).glob("**/run.log.cmd")):
-        log = command.with_name("run.log")
+    # decks log to run.log, the project's own commands (the offset search) to command.log
+    commands = list(Path(folder).glob("**/run.log.cmd")) + list(Path(folder).glob("**/command.log.cmd"))
+    for command in sorted(commands):
+        log = command.with_name(command.name[:-len(".cmd")])
         if not log.exists():
             continue
         text = log.read_text(errors="replace")

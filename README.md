@@ -31,99 +31,136 @@ and D; Q holds through write and idle cycles.
 
 ## Results
 
-All figures below come from `.ci/run` in a clean clone of commit 62c8b86 on 2026-12-25, on this
-8-core machine (`signoff run signoff/hacsa.toml`, schematic netlists, no layout extracted yet), and
-the runs of commits 500d1a1 and eea74cb the same day gave the same least and worst figure in every
-row. Each is the worst
-over the corners and samples that the row runs. The first run ended in SIGNOFF FAIL for one reason
-only: signoff/pending still held a row for the stretch goal model_fail_stretch, which signoff does
-not count as a failure; the row was taken off the list, and the two later runs ended in SIGNOFF OPEN,
-with every row that failed on the pending list.
+All figures below come from `.ci/run` in a clean clone of commit 5a608ab on 2026-12-25, on this
+8-core machine (`signoff run` of signoff/hacsa.toml and signoff/hacsa_periph.toml). Every macro
+row simulates the extracted netlist of the drawn periphery. Each figure is the worst over the
+corners, points and samples that the row runs. The run ended in SIGNOFF OPEN for hacsa, with every
+row that failed on the pending list, and in SIGNOFF PASS for hacsa_periph. The run of the commit
+before it (59625df, the same circuits and benches, the same figures) ended in SIGNOFF FAIL because
+the power row was not yet on the pending list.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | function_tt: bits read wrong, typical | at most 0 | 0 | tt | met |
 | function: bits read wrong, every corner | at most 0 | 0 | all five corners | met |
-| offset_sigma: SA input offset sigma, untrimmed | at most 6 mV | 3.31 mV | sf, 40 samples | met |
-| offset_sigma_stretch (stretch goal) | at most 4 mV | 3.31 mV | sf, 40 samples | met |
-| split: bitline split at the strobe, 125 C | at least 60 mV | 455.5 mV | fs, 1.62 V | met |
-| access: read access, every corner | at most 4.5 ns | 1.669 ns | ss, -40 C | met |
-| access_tt: read access, typical | at most 2.5 ns | 1.122 ns | tt | met |
-| write: clock edge to cell flip | at most 3 ns | 1.037 ns | ss, 125 C | met |
-| read_mismatch: bits read wrong under mismatch | at most 0 | 0 | sf and ss, 10 samples each | met |
+| offset_sigma: SA input offset sigma, untrimmed | at most 6 mV | 2.78 mV | sf, 40 samples | met |
+| offset_sigma_stretch (stretch goal) | at most 4 mV | 2.78 mV | sf, 40 samples | met |
+| split: data-line split at the strobe, 125 C | at least 60 mV | 116.4 mV | fs, 1.62 V | met |
+| access: read access, every corner | at most 4.5 ns | 2.184 ns | ss, -40 C | met |
+| access_tt: read access, typical | at most 2.5 ns | 1.433 ns | tt | met |
+| write: clock edge to cell flip | at most 3 ns | 0.884 ns | ss, 125 C | met |
+| read_mismatch: bits read wrong under mismatch | at most 0 | 0 | sf, ss and fs, 10 samples each | met |
 | read_snm: cell read SNM | at least 120 mV | 306.5 mV | sf, 125 C | met |
-| read_snm_mismatch: sigma/mean of read SNM | at most 0.1667 | 0.0337 | fs, 40 samples | met |
-| power: supply power at 50 MHz | at most 0.6 mW | 0.585 mW | tt | met |
-| model_split: model against transistors | at most 15 % | not measured | | pending: model not built yet |
-| model_fail_stretch (stretch goal) | at most 1e-9 | not measured | | model not built yet |
+| read_snm_mismatch: sigma/mean of read SNM | at most 0.1667 | 0.0419 | sf, 40 samples | met |
+| power: supply power at 50 MHz | at most 0.6 mW | 0.769 mW | tt | **not met**, pending |
+| model_split, model_fail_stretch | at most 15 %, at most 1e-9 | not measured | | pending: model not built yet |
 | bist_bench, bist_reset | at most 0 | not measured | | pending: self-test controller not built yet |
 | bist_setup/hold slow and fast, bist_route | at least 0 ns, at most 0 | not measured | | pending: flow not written yet |
+| offset_sigma_drawn: offset sigma of the drawn block | at most 6 mV | 2.80 mV | sf, 20 samples | met |
 | write_margin_mismatch (own row): sigma/mean of write margin | at most 0.1667 | 0.0573 | fs, -40 C, 40 samples | met |
-| sense_decision (own row): SA decision with 5 mV | at most 0.8 ns | 0.428 ns | ss | met |
-| precharge_equal (own row): pairs apart after 3 ns low phase | at most 1 mV | 0.066 mV | ff, 125 C | met |
-| precharge_level (own row): lines below VDD after 3 ns low phase | at most 50 mV | 0.084 mV | ff, 125 C | met |
-| latch_close (own row): CLK pin to input latches closed | at most 0.3 ns | 0.192 ns | ss | met |
+| sense_decision (own row): SA decision with 5 mV | at most 0.8 ns | 0.762 ns | ss | met |
+| precharge_equal (own row): pairs apart after a 3 ns low phase | at most 1 mV | 0.215 mV | ff, -40 C | met |
+| precharge_level (own row): lines below VDD after a 3 ns low phase | at most 50 mV | 1.044 mV | ss, -40 C | met |
+| latch_close (own row): CLK pin to input latches closed | at most 0.3 ns | 0.194 ns | ss | met |
 | word_line_rules (own row): word-line and pulse faults per cycle | at most 0 | 0 | all five corners | met |
 | column_select_rules (own row): column-select faults per cycle | at most 0 | 0 | all five corners | met |
-| precharge_lead (own row): precharge off before word line | at least 0 ns | 0.136 ns | ff | met |
-| precharge_lag (own row): precharge on after word line down | at least 0 ns | 0.149 ns | ff | met |
+| precharge_lead (own row): precharge off before the word line | at least 0 ns | 0.111 ns | ff | met |
+| precharge_lag (own row): precharge on after the word line is down | at least 0 ns | 0.153 ns | ff | met |
+| dl_precharge_after_switch (own row): DPCHB on after the switch is off | at least 0 ns | 0.081 ns | ff | met |
+| word_line_cut (own row): far word line down before the SA tail falls | at least 0 ns | 0.137 ns | ff, 125 C | met |
+| switch_cut (own row): column switch off before the SA tail falls | at least 0 ns | 0.045 ns | ff, 125 C | met |
+| half_select_swing (own row): half-selected bitline swing in a read | at most 700 mV | 882.7 mV | ff, -40 C | **not met**, pending with three attempts |
+| init_state_* (own rows): .ic nodes that lost their level 100 ps in | at most 0 | 0 | every point of access, split, write, power, control, sense | met |
+| offset_systematic (own row): drawn block's offset, mismatch off | -0.5 to 0.5 mV | +0.39 mV | tt | met |
 
-The rows marked "own row" are the project's own rows in signoff/hacsa.toml; the rest are the
-specification's.
+The planted faults were each caught in the same run: a predecoder output tied active by
+word_line_rules, an access device typed 5 um wide by read_snm, and the input pair's gate wiring
+swapped in the layout by lvs of hacsa_periph. Each is a patch under tests/faults/ that signoff
+applies to a copy.
+
+Rows marked "own row" are the project's own, in signoff/hacsa.toml and signoff/hacsa_periph.toml;
+the rest are the specification's. Every macro row simulates the extracted netlist of the drawn
+periphery. signoff/pending lists what is not met or not built yet, and `make pending` prints it.
 
 ## Commands
 
-    make          # the function bench at typical; prints its figures
-    make test     # what CI runs: generated files, unit tests, signoff run on each configuration
+    make              # the function bench at typical; prints its figures
+    make test         # what CI runs: generated files, unit tests, the drawn block in the kit's full
+                      # KLayout deck, then signoff run on each configuration in signoff/
+    make layout       # build/gds/hacsa_periph.gds from layout/hacsa_periph.py
+    make layout-drc   # the kit's full KLayout deck, front-end rules on, on the drawn block
+    make layout-png   # doc/hacsa_periph_layout.png
+    make crossings    # each block's shortest bench at the corner crossings, outside CI
+    make power-split  # supply power split by block at typical, outside CI
 
-`make test` fails on a verdict of SIGNOFF FAIL or SIGNOFF ERROR and prints signoff/pending, the
-list of what is not met or not built yet. The lock check that `signoff run` makes compares
-signoff/hacsa.limits.toml with the locked copy of the specification's rows beside the project.
-`.ci/run` installs what the checks use and calls `make test`.
+`make test` fails on a verdict of SIGNOFF FAIL or SIGNOFF ERROR and prints signoff/pending. The
+lock check that `signoff run` makes compares the limits files with the locked copies of the
+specification's rows beside the project. `.ci/run` installs what the checks use and calls
+`make test`. `python3 scripts/run_times.py build/signoff/hacsa/spec` gives the minutes and
+transient time points of each bench after a run.
 
 The project needs these tools on PATH: `signoff`, the sign-off command that judges every row of
-signoff/hacsa.toml (its last line is the verdict, and only **SIGNOFF PASS** is signed off;
-SIGNOFF OPEN means that everything that failed is on the pending list), ngspice 45 with
-libngspice, Python 3 with NumPy, GNU make, git, and the SKY130 kit under `$PDK_ROOT`.
+the configurations in signoff/ (its last line is the verdict, and only **SIGNOFF PASS** is signed
+off; SIGNOFF OPEN means that everything that failed is on the pending list), ngspice 45 with
+libngspice, KLayout with its Python module, Magic and Netgen (used by signoff for the drawn block),
+Python 3 with NumPy, GNU make, git, patch, and the SKY130 kit under `$PDK_ROOT`.
+
+## Stability and start-up
+
+Hacsa has no linear feedback amplifier and no self-biased block, so there is no loop whose
+stability has to be shown and no start-up circuit. The sense amplifier is a clocked regenerative
+latch whose nodes and tail are reset to VDD while SAE is low. The cells, the input latches and the
+SR latches are bistable: every bench starts them from .ic values, and a check 100 ps into each run
+counts any that lost its level (rows init_state_*).
 
 ## Layout of the project
 
 | Folder | What is in it |
 |---|---|
 | circuits/ | one SPICE subcircuit a block; hacsa_macro, hacsa_column, hacsa_row_decoder and hacsa_array_load are typed out by scripts/ and say so |
+| layout/ | hacsa_periph.py, the klayout.db script that draws one bit's periphery |
 | benches/ | ngspice decks, the offset trim search (offset.py) and the function checker (check_function.py) |
-| scripts/ | generators of the regular netlists and of the macro benches |
-| signoff/ | hacsa.toml (the project's rows and benches), hacsa.limits.toml (the specification's rows), pending |
-| tests/ | unit tests of the Python that measures; tests/cases holds their inputs |
-| doc/ | design_notes.md (sizing and every design failure), design_review.rst (review findings and what covers them) |
+| scripts/ | generators of the regular netlists and the macro benches, the full-deck DRC, the layout picture, the crossing runs, the power split and the run-time table |
+| signoff/ | hacsa.toml and hacsa_periph.toml (the project's rows and benches), the two limits files (the specification's rows), pending |
+| tests/ | unit tests of the Python that measures; tests/cases holds their inputs, tests/faults the planted faults |
+| doc/ | design_notes.md (sizing, figures and every design failure), design_review.rst (review findings and what covers them), the layout picture |
 
 ## Run time
 
-Measured on this machine (8 cores seen by `nproc`; the machine card gives 2 cores as the kind's
-setting) in three runs of `.ci/run`, each in a clean clone: run 1 of commit 62c8b86, run 2 of commit
-500d1a1 and run 3 of commit eea74cb (the same circuits and benches; the later two changed only the
-documents and pending), all on 2026-12-25. Each ngspice run uses one thread for the solver and
-keeps its core busy, so its wall time from the run folder's deck to its log stands for its CPU
-time.
+Measured in the `.ci/run` of commit 5a608ab in a clean clone on 2026-12-25, on this machine
+(8 cores seen by `nproc`; the machine card gives 2 cores as the kind's setting), with
+`/usr/bin/time -v` around the whole run and `scripts/run_times.py` over signoff's output folder.
+The make crossings run (one ngspice run at a time) shared the machine for the first 60 minutes.
 
-| Item | Run 1 | Run 2 | Run 3 |
-|---|---|---|---|
-| one function run, tt | 1151 s (19 min 11 s) | 1372 s (22 min 52 s) | 1282 s (21 min 22 s) |
-| function runs at ss, ff, sf, fs | 1148, 1604, 1050, 1075 s | 1346, 1885, 1299, 1274 s | 1183, 1673, 1164, 1165 s |
-| one access run, tt | 90 s | 121 s | 106 s |
-| whole `.ci/run`, wall | 26 min 51 s | 31 min 31 s | 28 min 0 s |
-| whole `.ci/run`, user + system CPU | 192 min 7 s + 2 min 49 s | 227 min 33 s + 2 min 57 s | 202 min 38 s + 2 min 45 s |
+| Bench | Runs | Minutes, run folders | Transient time points | Most in one run |
+|---|---|---|---|---|
+| access | 51 | 304.8 | 62,305 | 1,407 |
+| function | 5 | 205.9 | 38,446 | 8,612 |
+| offset (hacsa.toml) | 200 | 52.0 | | |
+| control | 5 | 10.1 | 2,850 | 644 |
+| offset (hacsa_periph.toml) | 42 | 8.4 | | |
+| power | 1 | 5.0 | 1,642 | 1,642 |
+| snm, write_margin, sense | 171 | 3.7 | | |
+| faults (two macro faults and the layout fault) | | 3.7 | | |
 
-The plan's budget for CI is 200 CPU minutes, about 30 minutes on 8 cores or 100 minutes on 2. Run 1
-used 195 CPU minutes, run 2 230 and run 3 205, on the same sources: the machine's speed changes from
-run to run, and the budget is **not met** in runs 2 and 3. The model, the self-test controller and
-the planted faults are still to come and will add to it, so the figure stands on signoff/pending
-(ci_run_time). The wall time is set by the slowest function run (ff). The function bench was
-estimated at 14 CPU minutes a corner and takes 17.5 to 31.4: its five runs are about half of the
-CPU time. On 2 cores run 2 would take about 115 minutes of wall time, just under the 120-minute
-CI limit; this was worked out from the CPU time and not run on 2 cores.
+| Whole `.ci/run` | |
+|---|---|
+| wall time | 80 min 5 s |
+| user + system CPU | 550 min 36 s + 5 min 43 s = 556 CPU-minutes |
+| largest process | 2.34 GB |
 
-Two ways to make the transistor runs cheaper were tried on one access run at tt (two runs at a
-time, on 2026-12-25): the KLU solver in place of Sparse (188 s against 184 s, no gain) and a
-maximum time step of 400 ps in place of 100 ps (175 s against 199 s, 12%). Neither is
-taken up; both are recorded in doc/design_notes.md.
+A run folder's minutes run from its command file to the last write of its log, so they count a
+run's waits as well and come to more than the measured CPU time. The earlier run of 59625df (the same circuits and benches) took 512 CPU-minutes and 77
+minutes of wall time.
+
+The budget is 180 CPU-minutes, and it is **not met**: the figure stands on signoff/pending as
+ci_run_time. On the project's 2-core machines this run would take well over the 120-minute CI
+limit; that was worked out from the CPU time and not run on 2 cores. An access run takes 1,173 to
+1,407 time points at about 0.3 s a point under this load, and the bench's 51 runs are more than
+half of the CPU time. The drawn periphery made an access run at tt about 10% slower (184 against
+167 s of analysis, one ngspice run of each deck side by side). Three levers were taken
+and are kept: the function bench at 5 ns high and 3 ns low with a 400 ps maximum step, the control
+bench on variable steps (92 to 36 s), and a transient start from the .ic values with ngspice's hs
+mode, without which the cold access runs did not finish within signoff's 30 minutes at all. The
+KLU solver gave no gain. The next levers are in the periphery's layout (less wire on the
+amplifier's nodes) and in the access deck's twelve cycles.

@@ -1,9 +1,16 @@
 # Hacsa design notes
 
-These notes explain why the first cut is sized the way it is, and keep every design failure that we
-met on the way with its cause and fix. Figures name the run that made them. A run written as
-`sim BENCH` is `signoff sim signoff/hacsa.toml BENCH --corner tt` on the commit that carries these
-notes; every other corner is judged in CI and is not quoted here.
+These notes explain why the macro is sized the way it is, and keep every design failure that we
+met on the way with its cause and fix. Every figure names the run that made it:
+
+- `sim BENCH at COMMIT` is `signoff sim signoff/hacsa.toml BENCH --corner tt --samples 0` on that
+  commit, which runs every temperature and supply point of the bench's rows at the typical
+  corner. Where other corners or points were run, the corner and `--at` values are given.
+- `CI of COMMIT` is `.ci/run` in a clean clone of that commit, whose report gives the worst value
+  of every row over its corners, points and samples.
+
+Up to commit 27c7ee4 the periphery of each bit was simulated from its schematic. From commit
+35a6a90 on, every macro bench simulates the extracted netlist of the drawn periphery.
 
 ## Cell
 
@@ -16,41 +23,36 @@ The cell is a plain 6T cell (nfet_01v8 pull-downs and access devices, pfet_01v8 
 | pull-up | 0.42/0.3 | narrow and long, so the access device wins a write at slow nfet and fast pfet |
 
 Every device is above minimum area. With the kit's mismatch law the threshold sigmas are 31.6 mV
-(access), 20.4 mV (pull-down) and 16.5 mV (pull-up). The read SNM is then about 30 sigma above
-zero at typical, far more than the 6 sigma that the cell is held to.
+(access), 20.4 mV (pull-down) and 16.5 mV (pull-up).
 
 | Figure | Run | Value |
 |---|---|---|
-| read SNM, -40 C and 125 C | sim snm | 430.7 mV and 379.5 mV |
-| read SNM sigma/mean, 40 samples at 25 C | sim snm | 0.031 |
-| write margin sigma/mean, 40 samples at -40 C | sim write_margin | 0.042 |
-| write time, far bit, far-row cell, 25 C / 125 C / 125 C at 1.62 V | sim access | 0.70 / 0.74 / 0.89 ns |
-
-Before the corners run in CI we sized the cell at the skewed corners from the typical models with
-series gate sources equal to the kit's corner threshold shifts (an estimate, not the kit's corner
-files). That gave a worst read SNM of 291 mV with a sigma of 12.3 mV (fast nfet, slow pfet, 125 C,
-1.62 V) and a worst write margin of 557 mV with a sigma of 31.6 mV (slow nfet, fast pfet, -40 C,
-1.62 V). The CI rows read_snm, read_snm_mismatch and write_margin_mismatch replace these estimates.
+| read SNM, -40 C and 125 C | sim snm at 04fb50a | 430.7 and 379.5 mV |
+| read SNM, worst corner and point | CI of 5a608ab | 306.5 mV (sf, 125 C) |
+| read SNM sigma/mean, 40 samples | CI of 5a608ab | 0.042 (sf) |
+| write margin sigma/mean, 40 samples, -40 C | CI of 5a608ab | 0.057 (fs) |
 
 The SNM bench measures both transfer curves on one cell instance, so a mismatch sample is the
 cell's own draw. A source and a switching resistor are placed on each storage node (ngspice
 accepts a top-level element on the flattened node `xcell.q`), and `alter` closes one at a time for
 the two DC sweeps. The largest square is found on the curves rotated by 45 degrees, and the smaller
-lobe is printed. A brute-force square search on dumped curves agreed within 1 mV.
+lobe is printed. tests/test_snm.py checks the bench's search against a brute-force square search
+on curves that the deck writes.
 
 ## Sense amplifier
 
 The StrongARM latch has its input pair on the data lines, a low-Vt nfet latch, a pfet latch and
-precharge devices on all four internal nodes. The outputs drive a NAND SR latch through two
-inverters each, and Q is driven from the latch.
+precharge devices on all four internal nodes and on the tail. The outputs drive a NAND SR latch
+through two inverters each, and Q is driven from the latch.
 
 | Device | W/L (um) | Why |
 |---|---|---|
-| tail | 4 x 2/0.15 | 0.19 ns decision at 100 mV, typical |
+| tail | 4 x 2/0.15 | 0.19 ns decision at 100 mV, typical, on the schematic |
 | input pair | 4 x 6/0.3 a side | 2.0 mV input-referred pair offset, even finger count for the common-centroid layout |
 | latch nfets (nfet_01v8_lvt) | 4 x 6/0.15 a side | holds the latch share to 1.9 mV and keeps regeneration alive at ss, cold |
 | latch pfets | 2 x 2/0.15 a side | restore the high side, almost no offset weight |
-| precharge | 1/0.15 | settles each node to VDD in the low phase |
+| precharge, four inner nodes | 1/0.15 | settle each node to VDD in the low phase |
+| tail precharge | 1/0.15 | pulls the tail to VDD while SAE is low, so every strobe starts from the same state |
 
 The offset budget is 2.5 mV for the input pair and 2.3 mV for the rest. Each pair's weight was
 found by shifting one side's threshold by 5 mV and repeating the trim search at tt.
@@ -66,55 +68,211 @@ The latch nfets carry a large weight because the input pair runs at a high overd
 gates near VDD, so there is little gain before the latch turns on. A longer latch made the weight
 larger and the decision slower, so we went to short, wide low-Vt devices.
 
-| Figure | Run | Value |
-|---|---|---|
-| offset sigma, 40 samples | sim offset | 3.16 mV (mean 0.23 mV) |
-| SAE to decision, 5 mV | sim sense | 0.27 ns |
-| SAE to decision, 100 mV | sim sense | 0.19 ns |
-| SAE to Q, 100 mV | sim sense | 0.39 ns |
+The output inverters and the SR latch were first sized for gate loads only. On the drawn block
+they drive 8 to 15 fF of wire each, so they were widened (set and reset inverters 1.26/3 um, the
+next inverters and the SR latch's pfets 2.5 um with 3 um nfet stacks, the Q pull-down 3 um).
+
+| Figure | Run | tt | ss, -40 C, 1.62 V |
+|---|---|---|---|
+| SAE to decision, 5 mV, schematic | sim sense at 27c7ee4 | 0.315 ns | 0.565 ns |
+| SAE to decision, 100 mV, schematic | sim sense at 27c7ee4 | 0.217 ns | |
+| SAE to Q, 100 mV, schematic | sim sense at 27c7ee4 | 0.420 ns | 0.686 ns |
+| SAE to decision, 5 mV, drawn block | sim sense at bf5a5eb | 0.387 ns | 0.762 ns |
+| SAE to decision, 100 mV, drawn block | sim sense at bf5a5eb | 0.267 ns | 0.417 ns |
+| SAE to Q, 100 mV, drawn block | sim sense at bf5a5eb | 0.655 ns | 1.034 ns |
+| offset sigma, 40 samples, worst corner, drawn block | CI of 5a608ab | | 2.78 mV at sf |
+
+The drawn block is slower than its schematic because the amplifier's four inner nodes and its
+tail carry 27 to 28 fF of wire each (see the drawn periphery below). The decision at ss, -40 C with
+5 mV is 0.762 ns against the row's 0.8 ns, which leaves little room, and SAE to Q is 0.65 ns at tt
+against the plan's 0.25 ns. Shorter inner wiring is the next improvement of the layout.
 
 The offset bench (benches/offset.py) loads the periphery deck once into libngspice, so the sample's
 mismatch is drawn once, and each trial alters only the two bitline sources (1 kohm each, the trim
-between them) and reruns a 2.8 ns transient. A sample must first decide correctly at +20 mV and
-at -20 mV within 1 ns of SAE, or the bench exits non-zero. It then bisects eight times.
+between them) and reruns a 2.8 ns transient. The column switch opens 0.1 ns before SAE, as in the
+macro, so the amplifier senses the split held on the data lines, and the offset is referred to the
+DL-DLB difference at the strobe through a fit over the trials of each sample. A sample must first
+decide correctly at +20 mV and at -20 mV within 1 ns of SAE, or the bench exits non-zero. It then
+bisects eight times. The bench takes the periphery from the netlist that signoff supplies, the
+schematic's hierarchical names or the extracted block's flat ones.
 
-## Periphery, decoders and control
+## Read timing
 
-The column switch nfet (2/0.15) carries the write and the pfet (3/0.15) passes the read near VDD.
-The write driver's sink stack is 6 um. The data line seen through the switch is 49 fF rather
-than the 40 fF of the budget. That figure, the offset weights above and failures 8 to 12 below come
-from design decks run on the periphery alone, which are not kept in the project.
+A read has a window, not a strobe delay alone. The word line rises through WLEN, the predecoders
+and the drivers, and it is cut by WLON, which falls through its own short path from the read NAND
+(a 2/1 um inverter, a 10/3 um cut buffer and a 12/30 um WLON driver into the middle NAND of
+every word-line driver). The column switch takes its cut from WLON through CSEN, so it cannot open
+before the word-line cut has started. SAE comes two chain stages after the read NAND, so the word
+line is down and the switch off before the amplifier's tail falls. The window is the difference
+of two paths of similar depth, about 0.15 ns at tt, and WLEN's 14 um driver sets its start.
 
-The word-line path (2-4 NAND3 with WLEN, 3-8 NAND3, NOR2 and two inverters to the word line) was
-sized by logical effort against the 32-way fan-out. The control block has three first inverters
-from the CLK pin, one each for the latch clock, the precharge timing and the internal clock, so no
-branch's load slows another. The bitline and data-line precharges are timed from replicas of the
-word-line and column-select paths.
+| Figure | Run | tt, 25 C | fs, 125 C, 1.62 V | ss, -40 C, 1.62 V | ff, -40 C, 1.98 V | sf, 125 C, 1.62 V |
+|---|---|---|---|---|---|---|
+| split at the strobe, worst read | sim access at 27c7ee4 | 259.8 mV | 173.4 mV | 217.2 mV | 166.3 mV | 208.3 mV |
+| far word line below VDD/10 before the tail falls | sim access at 27c7ee4 | 0.162 ns | 0.178 ns | 0.320 ns | 0.105 ns | 0.194 ns |
+| switch off before the tail falls | sim access at 27c7ee4 | 0.055 ns | 0.057 ns | 0.163 ns | 0.035 ns | 0.063 ns |
+| half-selected bitline swing | sim access at 27c7ee4 | 666 mV | 418 mV | 633 mV | 815 mV | 634 mV |
+| read access | sim access at 27c7ee4 | 1.117 ns | 1.397 ns | 1.728 ns | 0.775 ns | 1.358 ns |
+| split at the strobe, worst read | sim access at 35a6a90 | 165.4 mV | | | | |
+| read access | sim access at 35a6a90 | 1.551 ns | | | | |
+| half-selected bitline swing | sim access at 35a6a90 | 576.5 mV | | | | |
+| read access, output path widened | sim access at afdfda7 | 1.431 ns | | | | |
 
-| Figure | Run | Value |
+The five corners of the first table were run one point each with `--corner` and `--at` set to
+the corner's own temperature and supply. With the drawn periphery the split at tt fell from 260 to
+165 mV, because the data lines carry 26 fF more and the amplifier's kickback lifts the held high
+data line above VDD (1.84 V at tt) before the decision, and the access grew by 0.43 ns, most of it
+in the slower SAE to Q path, of which the widened output path won back 0.12 ns.
+
+With the drawn periphery, every point of the access bench at all five corners
+(`signoff sim signoff/hacsa.toml access --corner tt,ss,ff,sf,fs --samples 0` at 6fdcded) gave:
+
+| Corner | Point | Split | Access | Write | WL cut lead | Switch cut lead | Half-selected swing |
+|---|---|---|---|---|---|---|---|
+| tt | -40 C, 1.8 V | 171.1 mV | 1.424 ns | 0.580 ns | 0.251 ns | 0.136 ns | 625.7 mV |
+| tt | 125 C, 1.62 V | 126.3 mV | 1.735 ns | 0.762 ns | 0.264 ns | 0.130 ns | 441.5 mV |
+| tt | 125 C, 1.98 V | 172.5 mV | 1.257 ns | 0.558 ns | 0.171 ns | 0.069 ns | 586.1 mV |
+| ss | -40 C, 1.62 V | 136.5 mV | 2.184 ns | 0.883 ns | 0.453 ns | 0.282 ns | 542.9 mV |
+| ss | 125 C, 1.62 V | 121.5 mV | 2.007 ns | 0.884 ns | 0.318 ns | 0.173 ns | 409.0 mV |
+| ss | 125 C, 1.98 V | 166.8 mV | 1.447 ns | 0.643 ns | 0.210 ns | 0.101 ns | 546.9 mV |
+| ff | -40 C, 1.98 V | 232.6 mV | 1.020 ns | 0.416 ns | 0.150 ns | 0.063 ns | 882.7 mV |
+| ff | 125 C, 1.62 V | 136.9 mV | 1.511 ns | 0.667 ns | 0.209 ns | 0.091 ns | 493.4 mV |
+| ff | 125 C, 1.98 V | 182.7 mV | 1.127 ns | 0.498 ns | 0.137 ns | 0.045 ns | 643.5 mV |
+| sf | -40 C, 1.62 V | 96.7 mV | 2.022 ns | 0.775 ns | 0.426 ns | 0.268 ns | 713.7 mV |
+| sf | 125 C, 1.62 V | 138.3 mV | 1.742 ns | 0.737 ns | 0.278 ns | 0.143 ns | 544.7 mV |
+| sf | 125 C, 1.98 V | 187.5 mV | 1.265 ns | 0.540 ns | 0.179 ns | 0.072 ns | 675.4 mV |
+| fs | 125 C, 1.62 V | 116.4 mV | 1.740 ns | 0.801 ns | 0.254 ns | 0.125 ns | 373.0 mV |
+| fs | 125 C, 1.98 V | 157.2 mV | 1.257 ns | 0.582 ns | 0.167 ns | 0.069 ns | 504.1 mV |
+
+The fs point at -40 C was stopped before it finished; CI runs every point. The smallest split is
+96.7 mV at sf, -40 C, 1.62 V, above the 60 mV limit but just under the plan's 100 mV aim.
+
+The half-selected bitlines are the one figure of the read that is not met: at ff, -40 C, 1.98 V
+they swing 883 mV and at sf, -40 C, 1.62 V 714 mV, against 700 mV. The window is set by the
+difference of two gate paths, so it shrinks with the gates at the fast corner, but the cells'
+read current grows faster than the gates speed up. The swing at ff, -40 C is 7.6 times the split
+at fs, 125 C, 1.62 V, so a window short enough for 700 mV at ff would leave about 92 mV of split
+there, below the plan's 100 mV aim, before mismatch. The three attempts are failures 17, 21 and 31 below. A window that tracks the cells (a replica column that
+ends the word line) would fix it, and is a change to the plan's fixed-delay read.
+
+## Column select and data-line precharge
+
+Each CS and CSB line gates 16 switch devices and about 60 fF in all. The column decoder drives CS
+from one inverter (8/6 um) and CSB from two stages (2/3 um, then 12/5 um), gated by CSEN. DPCHB,
+the data-line precharge, waits for a half-scale replica of the select lines: 12 switch gates on
+each replica line, driven by devices half the decoder's, so the replica crosses as the real lines
+do. DPCHB is CLK1 OR the replica CS OR NOT the replica CSB, a three-input stack.
+
+| Figure | Run | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| DPCHB on after the switch is off | sim control at 27c7ee4 | 0.114 ns | 0.175 ns | 0.085 ns | 0.138 ns | 0.145 ns |
+| cut lead | sim control at 27c7ee4 | 0.058 ns | 0.174 ns | 0.025 ns | 0.081 ns | 0.040 ns |
+| CLK pin to the latches closed | sim control at 27c7ee4 | 0.122 ns | 0.194 ns | 0.085 ns | 0.150 ns | 0.157 ns |
+| precharge off before the word line | sim control at 27c7ee4 | 0.197 ns | 0.293 ns | 0.123 ns | 0.250 ns | 0.261 ns |
+| precharge on after the word line | sim control at 27c7ee4 | 0.172 ns | 0.211 ns | 0.145 ns | 0.190 ns | 0.210 ns |
+
+The control bench (benches/control.sp, typed out by scripts/gen_control.py) drives the control
+block, the input latches and both decoders into their real next stages: eight hacsa_periph blocks
+on their bitline loads and the word-line loads of the macro. The DPCHB figure was 0.107 ns at tt
+with the drawn periphery (sim control at afdfda7).
+
+## Drawn periphery
+
+layout/hacsa_periph.py draws one bit's periphery with klayout.db: four bitline precharges, the
+data-line precharge, the column switch, the write driver and the sense amplifier, 10.12 um wide
+(four cell pitches of an estimated 2.6 um cell, the bitline pairs entering on 2.6 um) and
+114.18 um tall. Devices sit in rows of strips, each strip one diffusion, and nets run on met2
+tracks across the rows and met3 lanes between them. The input pair is a cross-coupled quad (A A B
+B over B B A A) with a dummy at each end of both rows. The amplifier is drawn as a mirror image of
+itself about the block's centre line, with DL and DLB, and each latch pair's two sides, exchanged.
+
+| Check | Run | Result |
 |---|---|---|
-| CLK pin to the latches closed (LCLKB) | sim control | 0.122 ns |
-| CLK pin to the far end of the word line | sim control | 0.344 ns |
-| precharge off before the word line rises, back on after it falls | sim control | 0.204 ns, 0.201 ns |
-| read access, 25 C / 125 C at 1.62 V | sim access | 1.12 / 1.38 ns |
-| split at the strobe, worst of the two reads, 125 C at 1.62 V | sim access | 497 mV |
-| power, alternating reads and writes at 50 MHz | sim power | 0.585 mW |
+| signoff drc, lvs, pex of hacsa_periph, and its layout fault caught | CI of 5a608ab | passed |
+| kit's full KLayout deck, front-end rules on | CI of 5a608ab (`make layout-drc`) | 0 errors |
+| offset sigma, 20 samples, tt and sf | CI of 5a608ab | 2.78 to 2.80 mV |
+| systematic offset, mismatch off | CI of 5a608ab | +0.39 mV at tt, -0.08 mV at sf |
 
-The strobe chain is three stages of two long-channel inverters (0.42/0.22 and 0.84/0.22, about
-92 ps a stage). With five stages the split at 125 C, 1.62 V was 807 mV and read access at 25 C was
-1.33 ns, so two stages were taken out. The split is still five times the 100 mV aim, which leaves
-room for the slow corners that CI runs.
+Wire capacitance of the extracted block (Magic, wiring only), summed per net at a251973:
 
-Power meets its limit by only 2.5%. Taking the two strobe stages out moved it from 0.589 to
-0.585 mW, so the read bitline swing is not where the energy goes. The clock, decoder and
-latch-clock drivers, sized for speed, and the 24 half-selected columns that discharge through a
-whole write cycle are the next suspects.
+| Net | fF | Net | fF |
+|---|---|---|---|
+| tail | 28.2 | stored, stored_b | 12.9, 14.9 |
+| sense_dl, sense_dlb | 27.2, 27.2 | set_b, reset_b | 11.3, 11.3 |
+| x_dl, x_dlb | 27.2, 27.3 | set, reset | 9.1, 9.2 |
+| dl, dlb | 26.3, 26.4 | q | 7.7 |
 
-## Array loads and run time
+Most of the inner nodes' wire is in the met1 straps over each 6 um finger, the coupling between
+neighbouring straps and the nine and ten routing levels of the amplifier's rows. This was read
+from the layout, and was not confirmed one layer at a time.
 
-An unselected cell is represented by its access devices only: one 31-finger device a bitline for
-the other cells of a column (junction and off-state leakage, storage side on a rail that holds the
-opposite of the far-row data), and two 28-finger devices a word line for the gates of bits 0 to 6.
+## Power
+
+Supply power at tt, 50 MHz, alternating reads and writes, split by block with `make power-split`
+(sim power at 27c7ee4, schematic periphery):
+
+| Block | uW | Block | uW |
+|---|---|---|---|
+| sense amplifiers, SR latches, Q | 135.4 | WLEN | 21.9 |
+| bitline precharges | 100.7 | CS replica | 19.5 |
+| read cut and WLON | 39.5 | input latches | 19.2 |
+| data-line precharges | 33.3 | clock buffers | 18.4 |
+| column decoder | 31.5 | WL replica | 16.4 |
+| row decoder | 27.9 | CSEN, SAE | 14.8 each |
+| PCHB | 25.7 | DPCHB | 13.4 |
+| LCLK | 24.3 | WEN | 13.3 |
+| write drivers | 11.7 | strobe chain | 10.5 |
+| CE and WE latches | 2.1 | array | 1.1 |
+| sum | 595.4 | | |
+
+The limit is 0.6 mW, which is met by 1%, and the plan's 0.45 mW target is not reached. The sense
+amplifiers are a third of it, as the plan's offset budget implies.
+
+With the drawn periphery in the macro the supply power is 0.769 mW (CI of 5a608ab), over the
+limit, and it stands on signoff/pending. The extracted wiring is charged on every read: 27 to
+28 fF on each of the amplifier's four inner nodes and its tail, 26 fF on each data line and
+about 10 fF on each node of the output path, in eight bits. At 25 million reads a second,
+136 fF of amplifier nodes swinging full rail would alone come to about 90 uW. Shorter inner wiring is the fix for both
+this and the amplifier's speed; it has not been drawn yet, and no attempt on the power row has
+been made with the drawn block.
+
+## Corner crossings
+
+`make crossings` runs each block's shortest bench once at the crossings that the specification's
+ranges allow, and the function pattern at 50 MHz at ff and ss, 125 C. It is not part of CI.
+
+The run below is `make crossings CROSSINGS_FLAGS="-j 1"` on commit 59625df (the circuits and
+benches of 5a608ab), one run at a time, without mismatch samples. Its full table is written to
+build/crossings.md.
+
+| Crossing | Corner, temperature, supply | Split | Access | Write | Half-selected swing | SA decision, 5 mV | Control rows |
+|---|---|---|---|---|---|---|---|
+| slow, cold, low supply | ss, -40 C, 1.62 V | 136.5 mV | 2.184 ns | 0.883 ns | 542.9 mV | 0.762 ns | all met |
+| fast, hot, low supply | ff, 125 C, 1.62 V | 136.9 mV | 1.511 ns | 0.667 ns | 493.4 mV | 0.471 ns | all met |
+| fast, hot, high supply | ff, 125 C, 1.98 V | 182.7 mV | 1.127 ns | 0.498 ns | 643.5 mV | 0.330 ns | all met |
+| fast with res and cap high | ff, -40 C, 1.98 V | 232.6 mV | 1.020 ns | 0.416 ns | 882.7 mV, missed | 0.262 ns | all met |
+| slow with res and cap low | ss, -40 C, 1.62 V | 136.5 mV | 2.184 ns | 0.883 ns | 542.9 mV | 0.762 ns | all met |
+
+The read SNM was 336 mV or more at every crossing, the write margin 610 mV or more, and no state
+check counted an error. The function pattern at 50 MHz (10 ns high and low) read every bit right
+and broke no word-line or select rule at ff, 125 C, 1.98 V and at ss, 125 C, 1.62 V, so the long
+phases with floating bitlines and data lines after the strobe hold at both. The only miss is the
+half-selected swing at ff, -40 C, which is on signoff/pending. The two passives crossings gave
+the figures of their plain corners exactly, as explained in the notes on the plan. The 50 MHz
+runs took 31 and 38 minutes of CPU, the access runs 5 to 8 minutes each.
+
+## Stability and start-up
+
+The macro has no linear feedback amplifier and no self-biased block, so there is no loop to
+compensate and no start-up circuit. The sense amplifier is a clocked regenerative latch, reset
+to VDD on every node while SAE is low. Bistable elements (cells, latches, the SR latch) start from
+.ic values in every bench, and a check 100 ps into each run counts any that lost its state.
+
+## Run time
+
+The README gives the CPU time and transient time points of every bench in the `.ci/run` of
+5a608ab: 556 CPU-minutes in all, against a budget of 180, with the access bench's 51 runs more
+than half of it. Failures 16, 27 and 30 below are the levers tried on it.
 
 ## Design failures
 
@@ -128,7 +286,9 @@ opposite of the far-row data), and two 28-finger devices a word line for the gat
 4. Precharge released only 70 ps before the word line. PCHB was a NOR and an inverter after CLK1.
    It became a NAND2 from its own first inverter, which gives a 204 ps lead.
 5. Column-select replica opened 25 ps before the real switch. Its pfet gate load lost capacitance
-   as the node rose. It was replaced by nfet gate loads 50% over the real line (37 ps after it).
+   as the node rose. It was replaced by nfet gate loads. The replica still fell 75 to 210 ps before
+   the real CS, because the real lines carried four times the load that the control bench gave
+   them, and in writes DPCHB turned on before the switch was off. Failure 20 has the fix.
 6. Word line fell 0.91 ns after the clock fell, pushing PCHB 1.1 ns into the 3 ns low phase. Every
    turn-off device was weak. They were upsized (0.62 ns).
 7. SAE ended about 0.5 ns after CLK fell. The strobe NAND had a 1.5 um pfet. It was widened to 4 um.
@@ -152,14 +312,73 @@ opposite of the far-row data), and two 28-finger devices a word line for the gat
     check looks for the first point at or after 100 ps.
 15. The split was printed as 1000 mV at typical. The smallest split started from a 1,000 mV
     sentinel, and the real split was larger. The sentinel is now 10^6 mV.
-16. CI ran over the plan's budget of 200 CPU minutes: 195, 230 and 205 minutes in the `.ci/run`
-    of commits 62c8b86, 500d1a1 and eea74cb, on the same sources. The function bench, estimated
-    at 14 CPU minutes a corner, takes 17.5 to 31.4 (the fast corner is the slowest), and the
-    machine's speed changes from run to run. Two cheaper solver settings were tried on one access
-    run at tt: the KLU solver (188 s against Sparse's 184 s, no gain) and a 400 ps maximum step in
-    place of 100 ps (175 s against 199 s, 12%, not enough to be worth a coarser step). Not fixed
-    yet: the figure stands on signoff/pending as ci_run_time, and the cut has to come from the
-    function bench itself, with the same cycles and checks (fewer saved nodes, for one).
+16. CI ran over the budget of the time: 195, 230 and 205 CPU minutes in the `.ci/run` of commits
+    62c8b86, 500d1a1 and eea74cb, on the same sources. The KLU solver (188 s against Sparse's
+    184 s on one access run) gave nothing. The budget is now 180 CPU minutes, and failure 30 and
+    the run-time section above take it further.
+17. The word line stayed up 0.59 ns after SAE at tt, because the cut ran through WLEN, the
+    predecoders and the drivers. The cut got its own path (WLON into every driver's middle NAND).
+18. With the cut taken from the read NAND's inverted output, the cut path beat the WLEN path and
+    the word line never rose. The cut now starts from the read NAND's true output, one inverter
+    later.
+19. With CSEN cut from the cut buffer instead of WLON, the switch opened before the split had
+    reached the data lines, and every read failed with a split near 0. CSEN now takes WLON.
+20. In the first control bench each select line carried 8 x 2 fF against about 60 fF in the
+    macro, so the select and replica timing was wrong. The decoder was resized for the real lines,
+    the replica became a half-scale copy with 12 switch gates a line, and the control bench now
+    loads every line with its real next stage.
+21. Trims that lightened the read NAND's output, to cut the word line earlier, left 3.9 mV of
+    split at ss and 55 mV at sf (sim access at ss and sf). They were taken out.
+22. With a 10 um WLEN driver the far word line reached only 0.73 V at ss before the cut. The
+    driver became 14 um, which sets the start of the window.
+23. Power rose to 0.785 mW when the replicas came in. The replica's address pfets had their gates
+    on VSS, so they fought the pull-downs. Their gates went to VDD (0.596 mW).
+24. Starting the access bench's transient with `uic` from its .ic values lost the address latches'
+    state at fs, 125 C (15 init errors), so the macro benches keep the operating point.
+25. The first drawn amplifier had a systematic offset of -9.14 mV at tt and -8.83 mV at sf with
+    mismatch off. Its two halves were drawn alike, not mirrored, so DL and DLB saw different
+    wiring. The amplifier is now a mirror image of itself about the centre line (+0.39 and
+    -0.08 mV).
+26. One ABBA row of eight fingers broke the kit's licon.12 rule within the 10.12 um width, so the
+    input pair became the 2 x 4 cross-coupled quad.
+27. The control bench took 92 s at tt with a fixed 10 ps step. Variable steps with a 100 ps
+    maximum and windows found by measures took it to 36 s with the same figures.
+28. With the drawn periphery in the macro, ngspice warned "IC on non-existent node" for every
+    sense-amplifier .ic, because the extracted block is flat (xsense.tail is xsense_tail there).
+    The benches now name those nodes the flat way.
+29. The drawn block's SAE to Q was 0.770 ns at tt against the schematic's 0.420, and at ss the
+    zero read's Q fell 0.927 ns after SAE, after the sense bench had stopped. The output path was
+    widened for its wire (0.655 ns at tt), and the bench now runs 1.9 ns past each strobe, inside
+    the macro's strobe window. Three layout moves of the tail (devices beside the quad, its
+    precharge above the pair, its precharge split in two) took the tail's wire from 28.2 fF to
+    26 fF at best and slowed the decision, and were taken back.
+30. With the drawn periphery in the macro, the access run at ff, -40 C, 1.98 V had not found its
+    operating point after 30 minutes of CPU (ngspice's dynamic gmin stepping), and signoff
+    stopped it. The same run with the schematic periphery was still stepping after 14 minutes.
+    On a copy of the deck, source stepping alone (gminsteps=0), a gmin of 1e-10, a gshunt of
+    1e-12 and of 1e-9 S were all still stepping after 5 to 8 minutes, and ngspice's transient
+    operating point (optran, 20 ps steps for 3 ns) diverged. The cold nodes that make it hard are
+    the inner nodes of series stacks, held only by leakage of a few fA. The macro benches now
+    start their transient with `uic` from their .ic values. That first lost the input latches'
+    state at fs, 125 C (15 init errors): from 0 V the latch clock came up through its pfets and held
+    the latches half open, so every high stored_b sank to about 0.8 V. The control lines, the
+    latch-clock nodes, the latch outputs and the input pins now start at their low-phase levels
+    as well. Setting the column-select lines too stopped the run at its first step (time step too
+    small in the column decoder), so they start from 0 V. At tt the figures agree with the
+    operating-point start (access 1.4334 against 1.4307 ns, split 165.367 against 165.360 mV,
+    write 0.6054 against 0.6044 ns, half-selected swing 575.6 against 575.7 mV, sim access at
+    35a6a90 and afdfda7 with and without `uic`), and the cold run at ff takes 6 minutes.
+    ngspice's hs mode (`set ngbehavior=hs`) reads the kit's binned models faster, which took the
+    access run at tt from 323 to 301 s of CPU with the same figures in every bench tried.
+31. A 12 um WLEN driver in place of 14 um, to start the window later, took the half-selected
+    swing at ff, -40 C, 1.98 V from 882.7 to 846.0 mV and the split at fs, 125 C, 1.62 V from 116.4
+    to 111.9 mV (sim access at those two points, at 6fdcded with the one change). Reaching 700 mV
+    this way would take the split at the slow points well under 100 mV, so it was not kept.
+
+32. The first CI with the drawn periphery in the macro (CI of 59625df) ended in SIGNOFF FAIL on
+    power: 0.769 mW at tt against 0.596 mW with the schematic periphery. The cause is the drawn
+    block's wiring, charged on every read (see Power above). Not fixed yet: the row stands on
+    signoff/pending until the amplifier's inner wiring is shortened.
 
 ## Notes on the plan
 
@@ -168,10 +387,13 @@ opposite of the far-row data), and two 28-finger devices a word line for the gat
   near-minimum cell measured 19.7 mV of SNM sigma on a 285 mV mean instead of 37 mV on 150 mV.
   The cell is still sized above minimum.
 - In the kit's sf parameter file the nfet threshold moves down (fast) and the pfet's moves up
-  (slow). The locked read_snm_mismatch row runs at fs, which is then the milder skew for read
-  stability (about 381 mV against 291 mV in the estimate above). Our own write_margin_mismatch row
-  runs at both skews, cold, to cover writing whichever way the files are named.
-- The planted cell-ratio fault (access devices sized up to the pull-down's width) will not fail
-  read_snm with this cell: access devices of 1.0/0.2 and 1.0/0.15 still gave about 217 and 167 mV
-  in the skew estimate. That fault comes with the corners and will need a slip that the SNM row
-  sees (about 1.5/0.15 gave 88 mV).
+  (slow). Our own write_margin_mismatch row runs at both skews, cold, to cover writing whichever
+  way the files are named.
+- signoff's res and cap corners select the kit's resistor and capacitor models, and the macro has
+  none: its wires are fixed estimates and extracted capacitances. The crossings with res and cap
+  high at ff and low at ss therefore gave exactly the figures of ff and ss (see Corner
+  crossings). Wire that follows the passives corner would need the estimates and the extracted
+  block scaled by a corner parameter.
+- The planted cell-ratio fault is an access device typed 5 um wide for 0.5 um. A 1.5 um access
+  device still gave a read SNM of 145.8 mV at sf, 125 C, and 2.0 um was the smallest that failed
+  (74.96 mV), so the slip had to be a gross one for read_snm to see it.
