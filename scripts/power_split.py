@@ -82,7 +82,9 @@ def main(argv):
         print(f"power_split: {error}", file=sys.stderr)
         return 1
     probes = [("total", "i(vmacro)")]
-    probes += [(g, f"i(v.xm.vsplit_{supply_of(g)})") for g in macro if g not in ("control", "periphery")]
+    # The drawn periphery's extracted netlist is flat, so it is one group.
+    split_further = ["control"] + (["periphery"] if periph else [])
+    probes += [(g, f"i(v.xm.vsplit_{supply_of(g)})") for g in macro if g not in split_further]
     probes += [(g, f"i(v.xm.xperiph{b}.vsplit_{supply_of(g)})") for g in periph for b in range(8)]
     probes += [(g, f"i(v.xm.xcontrol.vsplit_{supply_of(g)})") for g in control]
     measures = [f"meas tran split{k} avg {expression} {WINDOW}" for k, (_, expression) in enumerate(probes)]

@@ -232,7 +232,10 @@ With the drawn periphery in the macro the supply power is 0.769 mW (CI of 5a608a
 limit, and it stands on signoff/pending. The extracted wiring is charged on every read: 27 to
 28 fF on each of the amplifier's four inner nodes and its tail, 26 fF on each data line and
 about 10 fF on each node of the output path, in eight bits. At 25 million reads a second,
-136 fF of amplifier nodes swinging full rail would alone come to about 90 uW. Shorter inner wiring is the fix for both
+136 fF of amplifier nodes swinging full rail would alone come to about 90 uW. `make power-split`
+at 2f5ac3b, which keeps the drawn block as one group, gives 416.2 uW for the eight peripheries
+against 281 uW for their blocks on the schematic, and SAE 33.1 uW against 14.8 uW, since SAE now
+drives the drawn amplifiers' wire; the other blocks moved by 0 to 6 uW. Shorter inner wiring is the fix for both
 this and the amplifier's speed; it has not been drawn yet, and no attempt on the power row has
 been made with the drawn block.
 
