@@ -62,6 +62,6 @@ xreset_hold_n stored_b stored reset_mid vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 a
 xreset_n reset_mid reset_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stack of two pulls stored_b down through about 14 fF of wire
 
 * Q driver
-xq_p q stored_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ D pin and 10 fF, SA to Q within 0.25 ns at tt
-xq_n q stored_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ D pin, 10 fF and about 8 fF of its own wire, SA to Q within 0.5 ns at ss
+xq_p q stored_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ D pin, 10 fF and about 8 fF of its own wire
+xq_n q stored_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as strong as the pfet for the falling edge
 .ends hacsa_sense_amp

@@ -26,8 +26,8 @@ CELL_IN_COLUMN = "xcell{row}"
 CELL_IN_LITE = "xcell"
 LATCH_STATE = ("stored", "stored_b")
 SENSE_STATE = ("xsense_stored", "xsense_stored_b")
-# The sense amplifier's precharged nodes and the SR latch inputs are set as well, so the operating
-# point has one answer for them.
+# The sense amplifier's precharged nodes and the SR latch inputs are set as well, so the transient
+# starts from their low-phase levels.
 SENSE_HIGH = ("xsense_sense_dl", "xsense_sense_dlb", "xsense_x_dl", "xsense_x_dlb", "xsense_tail",
               "xsense_set_b", "xsense_reset_b")
 SENSE_LOW = ("xsense_set", "xsense_reset")
@@ -45,6 +45,18 @@ INCLUDES = [
     "../circuits/hacsa_macro.sp",
 ]
 STANDARD_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+def transient(step_ps, stop_ns, max_step_ps, start=""):
+    """Control lines that run a transient, stop the deck if it ends early and print its time points."""
+    return [f"tran {step_ps}p {stop_ns:.1f}n 0 {max_step_ps}p {start}".rstrip(),
+            "let last = length(time) - 1",
+            f"if time[last] < {stop_ns * 0.999:.4f}n",
+            'echo "error: the transient stopped at $&time[$&last] s"',
+            "quit 1",
+            "end",
+            "let points = length(time)",
+            'echo "transient time points: $&points"']
 
 
 @dataclass
@@ -130,35 +142,25 @@ class Bench:
                 cell = f"xm.xcolumn{bit}_{column}.{CELL_IN_LITE}"
             nodes += [(f"{cell}.q", value), (f"{cell}.qb", 1 - value)]
         first = self.cycles[0]
-        for i in range(ADDRESS_BITS):
-            value = (first.address >> i) & 1
-            nodes += [(f"xm.xlatch_a{i}.{LATCH_STATE[0]}", value),
-                      (f"xm.xlatch_a{i}.{LATCH_STATE[1]}", 1 - value)]
-        for i in range(BITS):
-            value = (first.data >> i) & 1
-            nodes += [(f"xm.xlatch_d{i}.{LATCH_STATE[0]}", value),
-                      (f"xm.xlatch_d{i}.{LATCH_STATE[1]}", 1 - value)]
+        # each input latch, its outputs and its pin, at the first cycle's value
+        for pin, output, count, word in (("a", "al", ADDRESS_BITS, first.address), ("d", "di", BITS, first.data)):
+            for i in range(count):
+                value = (word >> i) & 1
+                nodes += [(f"xm.xlatch_{pin}{i}.{LATCH_STATE[0]}", value),
+                          (f"xm.xlatch_{pin}{i}.{LATCH_STATE[1]}", 1 - value),
+                          (f"xm.{output}{i}", value), (f"xm.{output}b{i}", 1 - value), (f"{pin}{i}", value)]
         for latch, value in zip(CONTROL_LATCHES, (first.ce, first.we)):
             nodes += [(f"xm.xcontrol.{latch}.{LATCH_STATE[0]}", value),
                       (f"xm.xcontrol.{latch}.{LATCH_STATE[1]}", 1 - value)]
         # The transient starts from these values alone, so the macro's input pins start at
         # their first levels too, and the latches do not see a false edge while the bench's
         # buffers come up.
-        nodes.append(("clk", 0))
-        nodes += [("ce", first.ce), ("we", first.we)]
-        nodes += [(f"a{i}", (first.address >> i) & 1) for i in range(ADDRESS_BITS)]
-        nodes += [(f"d{i}", (first.data >> i) & 1) for i in range(BITS)]
+        nodes += [("clk", 0), ("ce", first.ce), ("we", first.we)]
         # Nodes that start at 0 V come up through the latch clock's pfets, and at fs, 125 C the
         # half-open latches then dragged every high stored_b to VDD/2. The control lines and the
         # latch outputs therefore start at their low-phase levels.
         nodes += [(f"xm.{net}", level) for net, level in LOW_PHASE]
         nodes += [(f"xm.xcontrol.{net}", level) for net, level in LOW_PHASE_CONTROL]
-        for i in range(ADDRESS_BITS):
-            value = (first.address >> i) & 1
-            nodes += [(f"xm.al{i}", value), (f"xm.alb{i}", 1 - value)]
-        for i in range(BITS):
-            value = (first.data >> i) & 1
-            nodes += [(f"xm.di{i}", value), (f"xm.dib{i}", 1 - value)]
         for i in range(BITS):
             value = (self.q_start >> i) & 1
             nodes += [(f"xm.xperiph{i}.{SENSE_STATE[0]}", value),
@@ -204,16 +206,8 @@ class Bench:
         return out
 
     def tran(self, step_ps):
-        """Control lines that run the transient and stop the deck if it ends early."""
-        stop = f"{self.stop_ns:.1f}n"
-        return [f"tran {step_ps}p {stop} 0 {MAX_STEP_PS}p uic",
-                "let last = length(time) - 1",
-                f"if time[last] < {self.stop_ns * 0.999:.4f}n",
-                'echo "error: the transient stopped at $&time[$&last] s"',
-                "quit 1",
-                "end",
-                "let points = length(time)",
-                'echo "transient time points: $&points"']
+        """Control lines that run the transient from the .ic values and stop the deck if it ends early."""
+        return transient(step_ps, self.stop_ns, MAX_STEP_PS, "uic")
 
     @staticmethod
     def init_index(after_ps=100):

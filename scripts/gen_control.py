@@ -5,6 +5,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import benchgen as bg
 import gen_macro as gm
 
 HIGH_NS = 5.0
@@ -145,9 +146,7 @@ def later(name, first, second):
 
 def control():
     stop = rise(len(CYCLES))
-    out = [".control", f"tran {STEP_PS}p {stop:.0f}n 0 {MAX_STEP_PS}p", "let last = length(time) - 1",
-           f"if time[last] < {stop * 0.999:.3f}n", 'echo "error: the transient stopped early"', "quit 1", "end",
-           "let points = length(time)", 'echo "transient time points: $&points"',
+    out = [".control"] + bg.transient(STEP_PS, stop, MAX_STEP_PS) + [
            "let half = v(vdd_macro)[0] / 2",
            "let tenth = v(vdd_macro)[0] / 10", "let near_top = v(vdd_macro)[0] - tenth"]
 
