@@ -21,6 +21,10 @@ RELEASE_NS = 0.2
 FIRE_NS = 1.2
 STOP_NS = 2.8
 STEP_NS = 0.01
+# Largest time step. With 10 ps (the default for a 10 ps print step) a trial took 0.42 s of CPU
+# for 303 points; with 25 ps the tt sample 1 search took 4.1 s of CPU against 7.0 s, with the same
+# trials, the same offset and a held-difference shift 0.05 mV apart (design notes, run time).
+MAX_STEP_NS = 0.025
 APPLIED_TOLERANCE_MV = 0.5
 SWITCH_LEAD_NS = 0.1
 LEAD_TOLERANCE_NS = 0.005
@@ -334,7 +338,7 @@ class Bench:
         simulator.command("destroy all")
         simulator.command(f"alter vdrop_bl dc = {DROP_V - trim_mv / 2000:.9g}")
         simulator.command(f"alter vdrop_blb dc = {DROP_V + trim_mv / 2000:.9g}")
-        simulator.command(f"tran {STEP_NS}n {STOP_NS}n")
+        simulator.command(f"tran {STEP_NS}n {STOP_NS}n 0 {MAX_STEP_NS}n")
         waves = {"time": simulator.vector("time")}
         waves |= {name: simulator.vector(probe) for name, probe in self.probes.items()}
         if waves["time"][-1] < STOP_NS * 1e-9 * (1 - 1e-6):
