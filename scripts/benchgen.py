@@ -95,6 +95,7 @@ class Bench:
     cycles: list = field(default_factory=list)
     cells: dict = field(default_factory=dict)  # (bit, column, row) -> stored value at t = 0
     q_start: int = 0
+    stop_after_fall_ns: float = None  # end the run this long after the last falling edge
 
     @property
     def period_ns(self):
@@ -108,6 +109,8 @@ class Bench:
 
     @property
     def stop_ns(self):
+        if self.stop_after_fall_ns is not None:
+            return self.fall_ns(len(self.cycles) - 1) + self.stop_after_fall_ns
         return self.rise_ns(len(self.cycles))
 
     def _pwl(self, values):
@@ -174,6 +177,10 @@ class Bench:
         for path in INCLUDES:
             out.append(f".include {path}")
         out.append(f".include {STANDARD_CELLS}")
+        out.append("")
+        out.append("* A device whose terminal voltages moved less than the tolerances keeps its last evaluation.")
+        out.append("* The access run at tt took 27% less CPU, its figures within 0.15% (design notes, run time).")
+        out.append(".option bypass=1")
         out.append("")
         out.append("* supplies: the macro's own, and the bench's buffers and loads")
         out.append("vmacro vdd_macro 0 {vdd}")

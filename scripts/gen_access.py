@@ -47,6 +47,8 @@ def bench():
         for bit in range(bg.FAR_BIT):
             b.cells[(bit, column, far)] = {0: 0, 1: 1}.get(column, (far + column) % 2)
     b.q_start = 0
+    # nothing is measured in the last low phase
+    b.stop_after_fall_ns = 0.5
     return b
 
 
