@@ -111,16 +111,16 @@ ROWS = [
     # dummy tied to the tail at both ends. That is common-centroid and, with dl and dlb
     # exchanged, a mirror image of itself about the block's centre line.
     Row("input_pair_upper", "n", [
-        Strip(6, 0.3, ["tail", "tail", "x_dl", "tail", "x_dlb", "tail", "tail"], ["tail", "dl", "dl", "dlb", "dlb", "tail"])]),
+        Strip(4, 0.3, ["tail", "tail", "x_dl", "tail", "x_dlb", "tail", "tail"], ["tail", "dl", "dl", "dlb", "dlb", "tail"])]),
     Row("input_pair_lower", "n", [
-        Strip(6, 0.3, ["tail", "tail", "x_dlb", "tail", "x_dl", "tail", "tail"], ["tail", "dlb", "dlb", "dl", "dl", "tail"])]),
+        Strip(4, 0.3, ["tail", "tail", "x_dlb", "tail", "x_dl", "tail", "tail"], ["tail", "dlb", "dlb", "dl", "dl", "tail"])]),
     Row("latch_n", "nlvt", [
-        device(6, 0.15, "vss", "vss", "vss"),
-        Strip(6, 0.15, ["x_dl", "sense_dl", "x_dl"], ["sense_dlb"] * 2),
-        Strip(6, 0.15, ["x_dlb", "sense_dlb", "x_dlb"], ["sense_dl"] * 2),
-        Strip(6, 0.15, ["x_dl", "sense_dl", "x_dl"], ["sense_dlb"] * 2),
-        Strip(6, 0.15, ["x_dlb", "sense_dlb", "x_dlb"], ["sense_dl"] * 2),
-        device(6, 0.15, "vss", "vss", "vss")]),
+        device(4, 0.15, "vss", "vss", "vss"),
+        Strip(4, 0.15, ["x_dl", "sense_dl", "x_dl"], ["sense_dlb"] * 2),
+        Strip(4, 0.15, ["x_dlb", "sense_dlb", "x_dlb"], ["sense_dl"] * 2),
+        Strip(4, 0.15, ["x_dl", "sense_dl", "x_dl"], ["sense_dlb"] * 2),
+        Strip(4, 0.15, ["x_dlb", "sense_dlb", "x_dlb"], ["sense_dl"] * 2),
+        device(4, 0.15, "vss", "vss", "vss")]),
     Row("latch_p", "p", [
         Strip(1, 0.15, ["x_dl", "vdd", "sense_dl"], ["sae", "sae"]),
         Strip(2, 0.15, ["vdd", "sense_dl", "vdd"], ["sense_dlb", "sense_dlb"]),
@@ -149,6 +149,10 @@ PORTS = ("bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 cs0 cs1 cs2 cs3 cs0b cs1b cs2b cs3
          "pchb dpchb wen d db sae q vdd vss").split()
 BITLINES = {f"{side}{c}": (c * CELL_PITCH_WORDLINE + (0.65 if side == "bl" else 1.95)) for c in range(COLUMNS)
             for side in ("bl", "blb")}
+
+# The core's sources and drains are strapped in met1 over their lower half only, and li1 carries
+# the upper half. A full strap over each finger was the largest single load on the inner nodes.
+HALF_STRAPPED = ("input_pair_upper", "input_pair_lower", "latch_n")
 
 # Mirror partners about the centre line. Every other net is its own mirror image.
 PAIRS = [("dl", "dlb"), ("x_dl", "x_dlb"), ("sense_dl", "sense_dlb"), ("set", "reset"), ("set_b", "reset_b"),
@@ -231,6 +235,8 @@ class Block:
             li_low, li_high = licons[0] - CONTACT / 2 - 0.1, licons[-1] + CONTACT / 2 + 0.1
             draw.box("li1", centre - CONTACT / 2, li_low, centre + CONTACT / 2, li_high)
             mcons = spread(li_low, li_high, MCON_PITCH, CONTACT)
+            if row.name in HALF_STRAPPED:
+                mcons = mcons[:(len(mcons) + 1) // 2]
             for y in mcons:
                 draw.square("mcon", centre, y, CONTACT)
             self.stubs.append((("drain", index), net, centre, mcons[-1] + CONTACT / 2 + 0.06))
@@ -335,7 +341,7 @@ def build():
             if other == band:
                 band_tracks[(band, key)] = y - 0.3 - (count - 1 - level) * TRACK_PITCH
         y -= 0.3 + (count - 1) * TRACK_PITCH + 0.3
-        bottom = y - 1.25 - row.height
+        bottom = y - pad_clearance(row) - row.height
         block.row(row, bottom, index)
         y = bottom - 0.45
         band = ("drain", index)
@@ -390,6 +396,12 @@ def build():
             draw.label("met2", net, (min(xs) + max(xs)) / 2, band_tracks[(band, key)], 0.15, TRACK / 2)
 
     return layout, cell
+
+
+def pad_clearance(row):
+    """Room between a row's diffusion and its gate band: the staggered pads need 0.55 um more."""
+    staggered = any(strip.staggered and len(strip.gates) > 1 for strip in row.strips)
+    return 1.25 if staggered else 0.7
 
 
 def track_key(net, x, band):
