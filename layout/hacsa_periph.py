@@ -31,7 +31,7 @@ LICON_PITCH = 0.34
 MCON_PITCH = 0.38
 STUB = 0.26
 TRACK = 0.28
-TRACK_PITCH = 0.48
+TRACK_PITCH = 0.42
 LANE = 0.33
 LANE_PITCH = CELL_PITCH_WORDLINE / 4
 STRIP_GAP = 0.3
@@ -150,9 +150,9 @@ PORTS = ("bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 cs0 cs1 cs2 cs3 cs0b cs1b cs2b cs3
 BITLINES = {f"{side}{c}": (c * CELL_PITCH_WORDLINE + (0.65 if side == "bl" else 1.95)) for c in range(COLUMNS)
             for side in ("bl", "blb")}
 
-# The core's sources and drains are strapped in met1 over their lower half only, and li1 carries
-# the upper half. A full strap over each finger was the largest single load on the inner nodes.
-HALF_STRAPPED = ("input_pair_upper", "input_pair_lower", "latch_n")
+# Sources and drains of strips 2 um and wider are strapped in met1 over their lower half only,
+# and li1 carries the upper half. Full straps coupled strongly to their neighbours on every finger.
+HALF_STRAP_WIDTH = 2
 
 # Mirror partners about the centre line. Every other net is its own mirror image.
 PAIRS = [("dl", "dlb"), ("x_dl", "x_dlb"), ("sense_dl", "sense_dlb"), ("set", "reset"), ("set_b", "reset_b"),
@@ -235,7 +235,7 @@ class Block:
             li_low, li_high = licons[0] - CONTACT / 2 - 0.1, licons[-1] + CONTACT / 2 + 0.1
             draw.box("li1", centre - CONTACT / 2, li_low, centre + CONTACT / 2, li_high)
             mcons = spread(li_low, li_high, MCON_PITCH, CONTACT)
-            if row.name in HALF_STRAPPED:
+            if strip.width >= HALF_STRAP_WIDTH:
                 mcons = mcons[:(len(mcons) + 1) // 2]
             for y in mcons:
                 draw.square("mcon", centre, y, CONTACT)
@@ -349,7 +349,7 @@ def build():
         for (other, key), level in levels.items():
             if other == band:
                 band_tracks[(band, key)] = y - level * TRACK_PITCH
-        y -= (count - 1) * TRACK_PITCH + 0.3 + 0.3
+        y -= count * TRACK_PITCH
     top_edge = 0.0
 
     # stubs to tracks
@@ -399,9 +399,9 @@ def build():
 
 
 def pad_clearance(row):
-    """Room between a row's diffusion and its gate band: the staggered pads need 0.55 um more."""
+    """Room between a row's diffusion and its gate band, more where the gate pads are staggered."""
     staggered = any(strip.staggered and len(strip.gates) > 1 for strip in row.strips)
-    return 1.25 if staggered else 0.7
+    return 0.75 if staggered else 0.3
 
 
 def track_key(net, x, band):
