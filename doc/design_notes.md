@@ -48,8 +48,8 @@ through two inverters each, and Q is driven from the latch.
 | Device | W/L (um) | Why |
 |---|---|---|
 | tail | 4 x 2/0.15 | 0.19 ns decision at 100 mV, typical, on the schematic |
-| input pair | 4 x 6/0.3 a side | 2.0 mV input-referred pair offset, even finger count for the common-centroid layout |
-| latch nfets (nfet_01v8_lvt) | 4 x 6/0.15 a side | holds the latch share to 1.9 mV and keeps regeneration alive at ss, cold |
+| input pair | 4 x 4/0.3 a side | cut from 4 x 6/0.3 for power, about 3.4 mV offset sigma with the latch, even finger count for the common-centroid layout |
+| latch nfets (nfet_01v8_lvt) | 4 x 4/0.15 a side | scaled with the input pair, keeps regeneration alive at ss, cold |
 | latch pfets | 2 x 2/0.15 a side | restore the high side, almost no offset weight |
 | precharge, four inner nodes | 1/0.15 | settle each node to VDD in the low phase |
 | tail precharge | 1/0.15 | pulls the tail to VDD while SAE is low, so every strobe starts from the same state |
@@ -63,6 +63,11 @@ found by shifting one side's threshold by 5 mV and repeating the trim search at 
 | latch, nfet_01v8_lvt 4 x 6/0.15 | 2.88 mV | 0.48 | 1.94 mV |
 | latch, pfet_01v8 2 x 2/0.15 | 7.56 mV | 0.008 | 0.08 mV |
 | total | | | 2.81 mV |
+
+The budget above was set for the first core of 24 um a side. The core was then cut to 16 um a side
+on the input pair and the latch nfets to save supply power (see Power), which the design review's
+4 mV ceiling on offset sigma allows. The drawn block at 16 um gives 3.25 and 3.93 mV at sf in two
+40-sample runs, whose draws fall on different devices because the extracted device order changed.
 
 The latch nfets carry a large weight because the input pair runs at a high overdrive with its
 gates near VDD, so there is little gain before the latch turns on. A longer latch made the weight
@@ -81,11 +86,14 @@ next inverters and the SR latch's pfets 2.5 um with 3 um nfet stacks, the Q pull
 | SAE to decision, 100 mV, drawn block | sim sense at bf5a5eb | 0.267 ns | 0.417 ns |
 | SAE to Q, 100 mV, drawn block | sim sense at bf5a5eb | 0.655 ns | 1.034 ns |
 | offset sigma, 40 samples, worst corner, drawn block | CI of 5a608ab | | 2.78 mV at sf |
+| SAE to decision, 5 mV, drawn block, 16 um core | sim sense at 687d92c | | 0.537 ns |
+| offset sigma, 40 samples, worst corner, drawn block, 16 um core | sim offset at 687d92c | | 3.93 mV at sf |
 
 The drawn block is slower than its schematic because the amplifier's four inner nodes and its
 tail carry 27 to 28 fF of wire each (see the drawn periphery below). The decision at ss, -40 C with
 5 mV is 0.762 ns against the row's 0.8 ns, which leaves little room, and SAE to Q is 0.65 ns at tt
-against the plan's 0.25 ns. Shorter inner wiring is the next improvement of the layout.
+against the plan's 0.25 ns. With the 16 um core and the packed layout the decision at ss, -40 C
+is 0.537 ns, since the inner nodes lost both device and wire charge.
 
 The offset bench (benches/offset.py) loads the periphery deck once into libngspice, so the sample's
 mismatch is drawn once, and each trial alters only the two bitline sources (1 kohm each, the trim
@@ -181,7 +189,7 @@ with the drawn periphery (sim control at afdfda7).
 layout/hacsa_periph.py draws one bit's periphery with klayout.db: four bitline precharges, the
 data-line precharge, the column switch, the write driver and the sense amplifier, 10.12 um wide
 (four cell pitches of an estimated 2.6 um cell, the bitline pairs entering on 2.6 um) and
-114.18 um tall. Devices sit in rows of strips, each strip one diffusion, and nets run on met2
+94.64 um tall. Devices sit in rows of strips, each strip one diffusion, and nets run on met2
 tracks across the rows and met3 lanes between them. The input pair is a cross-coupled quad (A A B
 B over B B A A) with a dummy at each end of both rows. The amplifier is drawn as a mirror image of
 itself about the block's centre line, with DL and DLB, and each latch pair's two sides, exchanged.
@@ -193,18 +201,27 @@ itself about the block's centre line, with DL and DLB, and each latch pair's two
 | offset sigma, 20 samples, tt and sf | CI of 5a608ab | 2.78 to 2.80 mV |
 | systematic offset, mismatch off | CI of 5a608ab | +0.39 mV at tt, -0.08 mV at sf |
 
-Wire capacitance of the extracted block (Magic, wiring only), summed per net at a251973:
+Wire capacitance of the extracted block (Magic, wiring only), summed per net, first at a251973
+with the 24 um core and then at 687d92c with the 16 um core, half straps and packed bands:
 
-| Net | fF | Net | fF |
-|---|---|---|---|
-| tail | 28.2 | stored, stored_b | 12.9, 14.9 |
-| sense_dl, sense_dlb | 27.2, 27.2 | set_b, reset_b | 11.3, 11.3 |
-| x_dl, x_dlb | 27.2, 27.3 | set, reset | 9.1, 9.2 |
-| dl, dlb | 26.3, 26.4 | q | 7.7 |
+| Net | a251973 (fF) | 687d92c (fF) |
+|---|---|---|
+| tail | 28.2 | 20.1 |
+| sense_dl, sense_dlb | 27.2, 27.2 | 22.0, 22.1 |
+| x_dl, x_dlb | 27.2, 27.3 | 18.7, 18.7 |
+| dl, dlb | 26.3, 26.4 | 22.3, 22.4 |
+| sae | 22.0 | 18.4 |
+| stored, stored_b | 12.9, 14.9 | 11.7, 13.4 |
+| set_b, reset_b | 11.3, 11.3 | 10.1, 10.1 |
+| set, reset | 9.1, 9.2 | 8.5, 8.7 |
+| q | 7.7 | 7.3 |
 
-Most of the inner nodes' wire is in the met1 straps over each 6 um finger, the coupling between
-neighbouring straps and the nine and ten routing levels of the amplifier's rows. This was read
-from the layout, and was not confirmed one layer at a time.
+We first read most of the inner nodes' wire as the met1 straps over each 6 um finger. Measured,
+they are a smaller share: with the 6 um fingers strapped over their lowest two contacts only,
+the inner nodes went from 27 to 28 fF to 21 to 25 fF. Packing the bands and half-strapping every
+wide strip took the block from 107.1 to 94.6 um tall, and the inner nodes down by only 5 to 7% more.
+The rest is spread over the met2 tracks, the met3 lanes and their crossings, with no large part
+left to remove.
 
 ## Power
 
@@ -235,9 +252,29 @@ about 10 fF on each node of the output path, in eight bits. At 25 million reads 
 136 fF of amplifier nodes swinging full rail would alone come to about 90 uW. `make power-split`
 at 2f5ac3b, which keeps the drawn block as one group, gives 416.2 uW for the eight peripheries
 against 281 uW for their blocks on the schematic, and SAE 33.1 uW against 14.8 uW, since SAE now
-drives the drawn amplifiers' wire; the other blocks moved by 0 to 6 uW. Shorter inner wiring is the fix for both
-this and the amplifier's speed; it has not been drawn yet, and no attempt on the power row has
-been made with the drawn block.
+drives the drawn amplifiers' wire; the other blocks moved by 0 to 6 uW.
+
+Two changes were made for it. The core went to 16 um a side with its straps halved (0.717 mW),
+then the bands were packed and every wide strip half-strapped (0.705 mW, sim power at 687d92c).
+To see how far layout can go, we reran the power deck with wire capacitances removed from the
+extracted periphery:
+
+| Extracted periphery in the power deck | mW |
+|---|---|
+| 24 um core, as drawn at 2f9a05a | 0.769 |
+| 24 um core, no wire on the amplifier's inner nodes and tail | 0.713 |
+| 24 um core, no wire on the output path | 0.741 |
+| 24 um core, no wire on the data lines, SAE and the write driver's nets | 0.697 |
+| 24 um core, no wire at all | 0.613 |
+| 16 um core, as drawn at 687d92c | 0.705 |
+| 16 um core, no wire on the amplifier's inner nodes and tail | 0.660 |
+| 16 um core, no wire at all | 0.574 |
+
+With the 16 um core the wire of the eight peripheries costs 132 uW, and the limit leaves room for
+27 uW of it, so no drawing of this circuit meets 0.6 mW. What is left for the layout is a few uW
+a change (moving the tail devices beside the latch pfets took 11 fF off SAE and added 2 to 3 fF
+to each x and sense node in a trial extraction, an estimated 5 uW in all). Closing the row needs less charge per cycle in the circuit, for
+example on the tail, which is pulled to VDD and discharged on every read.
 
 ## Corner crossings
 
@@ -380,8 +417,9 @@ than half of it. Failures 16, 27 and 30 below are the levers tried on it.
 
 32. The first CI with the drawn periphery in the macro (CI of 59625df) ended in SIGNOFF FAIL on
     power: 0.769 mW at tt against 0.596 mW with the schematic periphery. The cause is the drawn
-    block's wiring, charged on every read (see Power above). Not fixed yet: the row stands on
-    signoff/pending until the amplifier's inner wiring is shortened.
+    block's wiring, charged on every read (see Power above). The 16 um core and a packed layout
+    brought it to 0.705 mW. The rest cannot be met by layout alone, and the row stays on
+    signoff/pending.
 
 ## Notes on the plan
 
