@@ -86,8 +86,8 @@ next inverters and the SR latch's pfets 2.5 um with 3 um nfet stacks, the Q pull
 | SAE to decision, 100 mV, drawn block | sim sense at bf5a5eb | 0.267 ns | 0.417 ns |
 | SAE to Q, 100 mV, drawn block | sim sense at bf5a5eb | 0.655 ns | 1.034 ns |
 | offset sigma, 40 samples, worst corner, drawn block | CI of 5a608ab | | 2.78 mV at sf |
-| SAE to decision, 5 mV, drawn block, 16 um core | sim sense at 687d92c | | 0.537 ns |
-| offset sigma, 40 samples, worst corner, drawn block, 16 um core | sim offset at 687d92c | | 3.93 mV at sf |
+| SAE to decision, 5 mV, drawn block, 16 um core | sim sense at 40da7b9 | | 0.537 ns |
+| offset sigma, 40 samples, worst corner, drawn block, 16 um core | sim offset at 40da7b9 | | 3.93 mV at sf |
 
 The drawn block is slower than its schematic because the amplifier's four inner nodes and its
 tail carry 27 to 28 fF of wire each (see the drawn periphery below). The decision at ss, -40 C with
@@ -202,9 +202,9 @@ itself about the block's centre line, with DL and DLB, and each latch pair's two
 | systematic offset, mismatch off | CI of 5a608ab | +0.39 mV at tt, -0.08 mV at sf |
 
 Wire capacitance of the extracted block (Magic, wiring only), summed per net, first at a251973
-with the 24 um core and then at 687d92c with the 16 um core, half straps and packed bands:
+with the 24 um core and then at 40da7b9 with the 16 um core, half straps and packed bands:
 
-| Net | a251973 (fF) | 687d92c (fF) |
+| Net | a251973 (fF) | 40da7b9 (fF) |
 |---|---|---|
 | tail | 28.2 | 20.1 |
 | sense_dl, sense_dlb | 27.2, 27.2 | 22.0, 22.1 |
@@ -254,8 +254,10 @@ at 2f5ac3b, which keeps the drawn block as one group, gives 416.2 uW for the eig
 against 281 uW for their blocks on the schematic, and SAE 33.1 uW against 14.8 uW, since SAE now
 drives the drawn amplifiers' wire; the other blocks moved by 0 to 6 uW.
 
-Two changes were made for it. The core went to 16 um a side with its straps halved (0.717 mW),
-then the bands were packed and every wide strip half-strapped (0.705 mW, sim power at 687d92c).
+Three attempts were made on it. The core went to 16 um a side with its straps halved (0.717 mW,
+sim power at 669a63e), then the bands were packed and every wide strip half-strapped (0.705 mW,
+sim power at 40da7b9), and the tail devices were moved beside the latch pfets in a trial
+extraction that was not kept (below).
 To see how far layout can go, we reran the power deck with wire capacitances removed from the
 extracted periphery:
 
@@ -266,7 +268,7 @@ extracted periphery:
 | 24 um core, no wire on the output path | 0.741 |
 | 24 um core, no wire on the data lines, SAE and the write driver's nets | 0.697 |
 | 24 um core, no wire at all | 0.613 |
-| 16 um core, as drawn at 687d92c | 0.705 |
+| 16 um core, as drawn at 40da7b9 | 0.705 |
 | 16 um core, no wire on the amplifier's inner nodes and tail | 0.660 |
 | 16 um core, no wire at all | 0.574 |
 
@@ -310,9 +312,38 @@ to VDD on every node while SAE is low. Bistable elements (cells, latches, the SR
 
 ## Run time
 
-The README gives the CPU time and transient time points of every bench in the `.ci/run` of
-5a608ab: 556 CPU-minutes in all, against a budget of 180, with the access bench's 51 runs more
-than half of it. Failures 16, 27 and 30 below are the levers tried on it.
+The README gives the CPU time and transient time points of every bench in the latest `.ci/run`.
+A whole-macro run costs its time points times the cost of a point, plus about 14 s to read and
+expand the netlist. On the access deck at tt (the run folder of the CI of 5a608ab, one run alone,
+`rusage all`), the 1,252 time points took 6,983 Newton iterations, and Sparse 1.3 spent 124 s of
+the 222 s analysis loading the devices, 51 s factoring and 33 s solving. Three changes cut the
+cost of a point without dropping a row, corner, sample or check. Each row below is that deck with the one change, run up to three at a time on this machine:
+
+| Change | Access run at tt, CPU | Figures |
+|---|---|---|
+| none (Sparse 1.3, ngspice's default) | 252 s | access 1.43338 ns, split 165.367 mV |
+| KLU (`options = "klu"` in both configurations) | 128 s | the same to the last printed digit |
+| KLU and device bypass (`.option bypass=1` in the macro decks) | 96 s | access 1.43148 ns, split 165.383 mV |
+
+With bypass the access figures at ss, -40 C, 1.62 V and fs, 125 C, 1.62 V stayed within 0.1% of
+the CI of 5a608ab (access 2.18169 against 2.18364 ns at ss, split 116.469 against 116.366 mV at
+fs, every other figure of the bench within 0.5 ps or 0.4 mV; sim access at 2bf42f5), and the
+function bench at tt read 0 errors with 7,702 time points in 566 s of CPU. Bypass stays out of
+the offset and sense benches, because it lets a device skip its evaluation while its terminals
+move by less than the tolerances, about 1.8 mV at 1.8 V, which is the scale that those benches
+resolve. A maximum step of 25 ps in the offset trials, where 10 ps was implied by the print
+step, took one search from 7.0 to 4.1 s with the same trials and offset (sim offset, tt sample 1),
+and the 40 samples at sf gave a sigma of 2.788 mV against 2.78 mV in the CI of 5a608ab. The access
+run now ends 0.5 ns after its last falling edge, since nothing is measured in the last low phase.
+
+We also tried a looser reltol (2e-3) and trtol (14). Each cut the access run's points by a
+quarter, but moved access by 2% and the switch cut's lead by 20%, so neither was kept. Gear
+integration took 1,730 points against 1,252.
+
+Run on this machine's 8 cores, the earlier CI runs paid about 0.3 s a point against 0.1 s for one
+run alone, because eight whole-macro runs share one 8 MB cache. The project's machines have 2
+cores, so the CI figure in the README is taken with `.ci/run` held to two cores (`taskset -c 0,1`),
+which also makes signoff start two runs at a time.
 
 ## Design failures
 
@@ -420,6 +451,12 @@ than half of it. Failures 16, 27 and 30 below are the levers tried on it.
     block's wiring, charged on every read (see Power above). The 16 um core and a packed layout
     brought it to 0.705 mW. The rest cannot be met by layout alone, and the row stays on
     signoff/pending.
+
+33. Failure 16 judged KLU useless (188 s against 184 s on one access run). Run again on the access
+    deck of the CI of 5a608ab, with the log's "Using KLU as Direct Linear Solver" as proof that the option took,
+    KLU took 128 s against 252 s with the same figures. The earlier comparison's logs are not in the
+    repository, so why it showed no gain is not known. Both
+    configurations now set the option.
 
 ## Notes on the plan
 
