@@ -31,47 +31,46 @@ and D; Q holds through write and idle cycles.
 
 ## Results
 
-All figures below come from `.ci/run` in a clean clone of commit 5a608ab on 2026-12-25, on this
-8-core machine (`signoff run` of signoff/hacsa.toml and signoff/hacsa_periph.toml). Every macro
-row simulates the extracted netlist of the drawn periphery. Each figure is the worst over the
-corners, points and samples that the row runs. The run ended in SIGNOFF OPEN for hacsa, with every
-row that failed on the pending list, and in SIGNOFF PASS for hacsa_periph. The run of the commit
-before it (59625df, the same circuits and benches, the same figures) ended in SIGNOFF FAIL because
-the power row was not yet on the pending list.
+All figures below come from `.ci/run` in a clean clone of commit 0107bbc on 2026-12-25, held to
+two cores of this machine with `taskset -c 0,1` as on the project's 2-core machines (`signoff run`
+of signoff/hacsa.toml and signoff/hacsa_periph.toml). Every macro row simulates the extracted
+netlist of the drawn periphery. Each figure is the worst over the corners, points and samples
+that the row runs. The run ended in SIGNOFF OPEN for hacsa, with every row that failed on the
+pending list, and in SIGNOFF PASS for hacsa_periph.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | function_tt: bits read wrong, typical | at most 0 | 0 | tt | met |
 | function: bits read wrong, every corner | at most 0 | 0 | all five corners | met |
-| offset_sigma: SA input offset sigma, untrimmed | at most 6 mV | 2.78 mV | sf, 40 samples | met |
-| offset_sigma_stretch (stretch goal) | at most 4 mV | 2.78 mV | sf, 40 samples | met |
-| split: data-line split at the strobe, 125 C | at least 60 mV | 116.4 mV | fs, 1.62 V | met |
-| access: read access, every corner | at most 4.5 ns | 2.184 ns | ss, -40 C | met |
-| access_tt: read access, typical | at most 2.5 ns | 1.433 ns | tt | met |
-| write: clock edge to cell flip | at most 3 ns | 0.884 ns | ss, 125 C | met |
+| offset_sigma: SA input offset sigma, untrimmed | at most 6 mV | 3.96 mV | tt, 40 samples | met |
+| offset_sigma_stretch (stretch goal) | at most 4 mV | 3.96 mV | tt, 40 samples | met |
+| split: data-line split at the strobe, 125 C | at least 60 mV | 134.2 mV | fs, 1.62 V | met |
+| access: read access, every corner | at most 4.5 ns | 2.074 ns | ss, -40 C | met |
+| access_tt: read access, typical | at most 2.5 ns | 1.355 ns | tt | met |
+| write: clock edge to cell flip | at most 3 ns | 0.863 ns | ss, -40 C | met |
 | read_mismatch: bits read wrong under mismatch | at most 0 | 0 | sf, ss and fs, 10 samples each | met |
 | read_snm: cell read SNM | at least 120 mV | 306.5 mV | sf, 125 C | met |
 | read_snm_mismatch: sigma/mean of read SNM | at most 0.1667 | 0.0419 | sf, 40 samples | met |
-| power: supply power at 50 MHz | at most 0.6 mW | 0.769 mW | tt | **not met**, pending |
+| power: supply power at 50 MHz | at most 0.6 mW | 0.705 mW | tt | **not met**, pending with three attempts |
 | model_split, model_fail_stretch | at most 15 %, at most 1e-9 | not measured | | pending: model not built yet |
 | bist_bench, bist_reset | at most 0 | not measured | | pending: self-test controller not built yet |
 | bist_setup/hold slow and fast, bist_route | at least 0 ns, at most 0 | not measured | | pending: flow not written yet |
-| offset_sigma_drawn: offset sigma of the drawn block | at most 6 mV | 2.80 mV | sf, 20 samples | met |
+| offset_sigma_drawn: offset sigma of the drawn block | at most 6 mV | 3.68 mV | sf, 20 samples | met |
 | write_margin_mismatch (own row): sigma/mean of write margin | at most 0.1667 | 0.0573 | fs, -40 C, 40 samples | met |
-| sense_decision (own row): SA decision with 5 mV | at most 0.8 ns | 0.762 ns | ss | met |
-| precharge_equal (own row): pairs apart after a 3 ns low phase | at most 1 mV | 0.215 mV | ff, -40 C | met |
-| precharge_level (own row): lines below VDD after a 3 ns low phase | at most 50 mV | 1.044 mV | ss, -40 C | met |
+| sense_decision (own row): SA decision with 5 mV | at most 0.8 ns | 0.537 ns | ss | met |
+| precharge_equal (own row): pairs apart after a 3 ns low phase | at most 1 mV | 0.188 mV | ff, -40 C | met |
+| precharge_level (own row): lines below VDD after a 3 ns low phase | at most 50 mV | 0.179 mV | ss, 125 C | met |
 | latch_close (own row): CLK pin to input latches closed | at most 0.3 ns | 0.194 ns | ss | met |
 | word_line_rules (own row): word-line and pulse faults per cycle | at most 0 | 0 | all five corners | met |
 | column_select_rules (own row): column-select faults per cycle | at most 0 | 0 | all five corners | met |
-| precharge_lead (own row): precharge off before the word line | at least 0 ns | 0.111 ns | ff | met |
+| precharge_lead (own row): precharge off before the word line | at least 0 ns | 0.112 ns | ff | met |
 | precharge_lag (own row): precharge on after the word line is down | at least 0 ns | 0.153 ns | ff | met |
-| dl_precharge_after_switch (own row): DPCHB on after the switch is off | at least 0 ns | 0.081 ns | ff | met |
-| word_line_cut (own row): far word line down before the SA tail falls | at least 0 ns | 0.137 ns | ff, 125 C | met |
-| switch_cut (own row): column switch off before the SA tail falls | at least 0 ns | 0.045 ns | ff, 125 C | met |
-| half_select_swing (own row): half-selected bitline swing in a read | at most 700 mV | 882.7 mV | ff, -40 C | **not met**, pending with three attempts |
+| dl_precharge_after_switch (own row): DPCHB on after the switch is off | at least 0 ns | 0.083 ns | ff | met |
+| word_line_cut (own row): far word line down before the SA tail falls | at least 0 ns | 0.127 ns | ff, 125 C | met |
+| switch_cut (own row): column switch off before the SA tail falls | at least 0 ns | 0.036 ns | ff, 125 C | met |
+| half_select_swing (own row): half-selected bitline swing in a read | at most 700 mV | 891.2 mV | ff, -40 C | **not met**, pending with three attempts |
 | init_state_* (own rows): .ic nodes that lost their level 100 ps in | at most 0 | 0 | every point of access, split, write, power, control, sense | met |
-| offset_systematic (own row): drawn block's offset, mismatch off | -0.5 to 0.5 mV | +0.39 mV | tt | met |
+| offset_systematic (own row): drawn block's offset, mismatch off | -0.5 to 0.5 mV | +0.23 mV | tt (-0.23 mV at sf) | met |
 
 The planted faults were each caught in the same run: a predecoder output tied active by
 word_line_rules, an access device typed 5 um wide by read_snm, and the input pair's gate wiring
@@ -127,40 +126,36 @@ counts any that lost its level (rows init_state_*).
 
 ## Run time
 
-Measured in the `.ci/run` of commit 5a608ab in a clean clone on 2026-12-25, on this machine
-(8 cores seen by `nproc`; the machine card gives 2 cores as the kind's setting), with
-`/usr/bin/time -v` around the whole run and `scripts/run_times.py` over signoff's output folder.
-The make crossings run (one ngspice run at a time) shared the machine for the first 60 minutes.
+Measured in the `.ci/run` of commit 0107bbc in a clean clone on 2026-12-25, held to two cores
+with `taskset -c 0,1` (this machine has 8; the project's machines have 2, and signoff starts as
+many runs at once as it is given cores), with `/usr/bin/time -v` around the whole run and
+`scripts/run_times.py` over signoff's output folders. Nothing else ran on those two cores.
 
 | Bench | Runs | Minutes, run folders | Transient time points | Most in one run |
 |---|---|---|---|---|
-| access | 51 | 304.8 | 62,305 | 1,407 |
-| function | 5 | 205.9 | 38,446 | 8,612 |
-| offset (hacsa.toml) | 200 | 52.0 | | |
-| control | 5 | 10.1 | 2,850 | 644 |
-| offset (hacsa_periph.toml) | 42 | 8.4 | | |
-| power | 1 | 5.0 | 1,642 | 1,642 |
-| snm, write_margin, sense | 171 | 3.7 | | |
-| faults (two macro faults and the layout fault) | | 3.7 | | |
+| access | 51 | 74.4 | 60,929 | 1,375 |
+| function | 5 | 48.8 | 38,376 | 8,582 |
+| offset (200 in hacsa.toml, 42 in hacsa_periph.toml) | 242 | 16.8 | | |
+| control (5, and 5 more for the planted decoder fault) | 10 | 11.0 | 5,700 | 644 |
+| snm (90, and 10 more for the planted cell-ratio fault) | 100 | 2.1 | | |
+| power | 1 | 1.7 | 1,647 | 1,647 |
+| write_margin | 80 | 0.8 | | |
+| sense | 1 | 0.1 | | |
+| planted faults' builds and checks | 3 | 4.3 | | |
 
 | Whole `.ci/run` | |
 |---|---|
-| wall time | 80 min 5 s |
-| user + system CPU | 550 min 36 s + 5 min 43 s = 556 CPU-minutes |
-| largest process | 2.34 GB |
+| wall time | 79 min 3 s |
+| user + system CPU | 150 min 52 s + 2 min 21 s = 153 CPU-minutes (budget 180) |
+| largest process | 2,345,816 kB resident (one whole-macro ngspice run) |
 
 A run folder's minutes run from its command file to the last write of its log, so they count a
-run's waits as well and come to more than the measured CPU time. The earlier run of 59625df (the same circuits and benches) took 512 CPU-minutes and 77
-minutes of wall time.
+run's waits as well. The budget is met, with 27 CPU-minutes to spare for the model, the
+self-test controller and its flow. The access and function benches are 80% of it. The earlier
+CI of 5a608ab took 556 CPU-minutes, on all 8 cores. Three changes brought it down without
+dropping a row, corner, sample or check: ngspice's KLU solver in place of its default Sparse 1.3,
+device bypass in the macro decks, and a 25 ps largest step in the offset trials. The earlier runs also paid
+about 0.3 s of CPU a time point with eight whole-macro runs sharing one cache, where this run paid
+about 0.07 s (access: 74.4 minutes for 60,929 points). The design notes (Run time) compare each change's
+figures and CPU.
 
-The budget is 180 CPU-minutes, and it is **not met**: the figure stands on signoff/pending as
-ci_run_time. On the project's 2-core machines this run would take well over the 120-minute CI
-limit; that was worked out from the CPU time and not run on 2 cores. An access run takes 1,173 to
-1,407 time points at about 0.3 s a point under this load, and the bench's 51 runs are more than
-half of the CPU time. The drawn periphery made an access run at tt about 10% slower (184 against
-167 s of analysis, one ngspice run of each deck side by side). Three levers were taken
-and are kept: the function bench at 5 ns high and 3 ns low with a 400 ps maximum step, the control
-bench on variable steps (92 to 36 s), and a transient start from the .ic values with ngspice's hs
-mode, without which the cold access runs did not finish within signoff's 30 minutes at all. The
-KLU solver gave no gain. The next levers are in the periphery's layout (less wire on the
-amplifier's nodes) and in the access deck's twelve cycles.

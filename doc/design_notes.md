@@ -48,7 +48,7 @@ through two inverters each, and Q is driven from the latch.
 | Device | W/L (um) | Why |
 |---|---|---|
 | tail | 4 x 2/0.15 | 0.19 ns decision at 100 mV, typical, on the schematic |
-| input pair | 4 x 4/0.3 a side | cut from 4 x 6/0.3 for power, about 3.4 mV offset sigma with the latch, even finger count for the common-centroid layout |
+| input pair | 4 x 4/0.3 a side | cut from 4 x 6/0.3 for power, 3.7 to 4.0 mV offset sigma drawn, even finger count for the common-centroid layout |
 | latch nfets (nfet_01v8_lvt) | 4 x 4/0.15 a side | scaled with the input pair, keeps regeneration alive at ss, cold |
 | latch pfets | 2 x 2/0.15 a side | restore the high side, almost no offset weight |
 | precharge, four inner nodes | 1/0.15 | settle each node to VDD in the low phase |
@@ -66,8 +66,11 @@ found by shifting one side's threshold by 5 mV and repeating the trim search at 
 
 The budget above was set for the first core of 24 um a side. The core was then cut to 16 um a side
 on the input pair and the latch nfets to save supply power (see Power), which the design review's
-4 mV ceiling on offset sigma allows. The drawn block at 16 um gives 3.25 and 3.93 mV at sf in two
-40-sample runs, whose draws fall on different devices because the extracted device order changed.
+4 mV ceiling on offset sigma allows. Scaling the budget by the square root of the area promised
+about 3.4 mV. The drawn block at 16 um gave 3.67 to 3.96 mV over the five corners in the CI of
+0107bbc (40 samples each, 3.96 mV at tt), so the ceiling is met with almost no margin. An earlier
+run of the first 16 um drawing gave 3.25 mV at sf (sim offset at 669a63e); we read that as a
+low draw of 40 samples, since the five corners of the CI agree with each other.
 
 The latch nfets carry a large weight because the input pair runs at a high overdrive with its
 gates near VDD, so there is little gain before the latch turns on. A longer latch made the weight
@@ -87,7 +90,7 @@ next inverters and the SR latch's pfets 2.5 um with 3 um nfet stacks, the Q pull
 | SAE to Q, 100 mV, drawn block | sim sense at bf5a5eb | 0.655 ns | 1.034 ns |
 | offset sigma, 40 samples, worst corner, drawn block | CI of 5a608ab | | 2.78 mV at sf |
 | SAE to decision, 5 mV, drawn block, 16 um core | sim sense at 40da7b9 | | 0.537 ns |
-| offset sigma, 40 samples, worst corner, drawn block, 16 um core | sim offset at 40da7b9 | | 3.93 mV at sf |
+| offset sigma, 40 samples, worst corner, drawn block, 16 um core | CI of 0107bbc | 3.96 mV | 3.67 mV |
 
 The drawn block is slower than its schematic because the amplifier's four inner nodes and its
 tail carry 27 to 28 fF of wire each (see the drawn periphery below). The decision at ss, -40 C with
@@ -160,8 +163,12 @@ they swing 883 mV and at sf, -40 C, 1.62 V 714 mV, against 700 mV. The window is
 difference of two gate paths, so it shrinks with the gates at the fast corner, but the cells'
 read current grows faster than the gates speed up. The swing at ff, -40 C is 7.6 times the split
 at fs, 125 C, 1.62 V, so a window short enough for 700 mV at ff would leave about 92 mV of split
-there, below the plan's 100 mV aim, before mismatch. The three attempts are failures 17, 21 and 31 below. A window that tracks the cells (a replica column that
-ends the word line) would fix it, and is a change to the plan's fixed-delay read.
+there, below the plan's 100 mV aim, before mismatch. The three attempts are failures 17, 21 and 31
+below. A window that tracks the cells (a replica column that ends the word line) would fix it, and
+is a change to the plan's fixed-delay read. With the 16 um core and the packed periphery the CI of
+0107bbc gave 891 mV at ff, -40 C and 723 mV at sf, -40 C, with the smallest split at fs, 125 C,
+1.62 V up from 116.4 to 134.2 mV. The data lines now carry less capacitance (22 against 26 fF of
+wire, and 16 against 24 um of input gate a side).
 
 ## Column select and data-line precharge
 
