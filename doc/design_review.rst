@@ -144,15 +144,15 @@ Figures quoted here are from ``signoff sim`` runs named in doc/design_notes.md.
        switch takes its cut from WLON through CSEN. SAE follows two chain stages later.
      - project rows word_line_cut and switch_cut (access bench, every read, both ends of the
        temperature range) and dl_precharge_after_switch; half_select_swing, which is not met at
-       the cold points (882 mV at ff, -40 C, 1.98 V with the drawn periphery) and stands on
+       the cold points (891 mV at ff, -40 C, 1.98 V in the CI of 0107bbc) and stands on
        signoff/pending with three recorded attempts.
    * - V2
      - The strobe fired 0.40 to 0.61 ns after the word line, for a split of 455 to 660 mV.
      - high
      - The read window is now set by the cut. It is about 0.15 ns at tt. With the drawn
-       periphery's heavier data lines the smallest split over the points of the five corners is
-       about 116 mV (fs, 125 C, 1.62 V), and read access at tt is 1.43 ns, not the 0.9 ns hoped
-       for, because the drawn sense amplifier's Q path is slower than its schematic.
+       periphery the smallest split over the points of the five corners is 134 mV (fs, 125 C,
+       1.62 V, CI of 0107bbc), and read access at tt is 1.35 ns, not the 0.9 ns hoped for,
+       because the drawn sense amplifier's Q path is slower than its schematic.
      - split and read_mismatch rows; access bench over every read kind.
    * - V3
      - CS lines carry 16 switch gates but the control bench loaded 33 fF; CS lagged CSB by 0.2
@@ -189,8 +189,10 @@ Figures quoted here are from ``signoff sim`` runs named in doc/design_notes.md.
        control bench without its fixed 10 ps step, read kinds folded into one access deck. The
        macro benches start their transient from their .ic values (uic), because the cold
        operating points with the drawn periphery ran past signoff's 30 minutes, and ngspice reads
-       the kit's models in its hs mode.
-     - the README's run times; ci_run_time stays on signoff/pending until a run meets 180.
+       the kit's models in its hs mode. ngspice factors with KLU instead of Sparse 1.3, the macro
+       decks let it bypass devices whose terminals did not move, and the offset trials take a
+       25 ps largest step. The CI of 0107bbc, held to two cores, took 153 CPU-minutes.
+     - the README's run times.
    * - V8
      - No bench tested setup.
      - medium
@@ -219,7 +221,10 @@ Figures quoted here are from ``signoff sim`` runs named in doc/design_notes.md.
      - At a 3.4 mV offset the sense amplifiers need about 3.5 pJ a read, so 0.35 mW could not be
        met.
      - medium
-     - Target 0.45 mW; the SA core keeps its sizes (offset sigma 3.2 mV at tt).
+     - Target 0.45 mW. With the drawn periphery the core was cut to 16 um a side (offset sigma
+       3.67 to 3.96 mV over the five corners) and its layout packed, for 0.705 mW against the
+       0.6 mW limit. With no wire in the eight peripheries the macro would draw 0.574 mW, so the
+       row stands on signoff/pending with three recorded attempts.
      - power bench.
    * - W3
      - The run list priced at the first cut's costs came to about 217 CPU-minutes.
