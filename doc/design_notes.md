@@ -290,17 +290,17 @@ example on the tail, which is pulled to VDD and discharged on every read.
 `make crossings` runs each block's shortest bench once at the crossings that the specification's
 ranges allow, and the function pattern at 50 MHz at ff and ss, 125 C. It is not part of CI.
 
-The run below is `make crossings CROSSINGS_FLAGS="-j 1"` on commit 59625df (the circuits and
-benches of 5a608ab), one run at a time, without mismatch samples. Its full table is written to
-build/crossings.md.
+The run below is `make crossings CROSSINGS_FLAGS="-j 6"` on commit 8d10591 (the circuits and
+benches of the CI of 0107bbc, with the 16 um core and the packed periphery), without mismatch
+samples. Its full table is written to build/crossings.md.
 
 | Crossing | Corner, temperature, supply | Split | Access | Write | Half-selected swing | SA decision, 5 mV | Control rows |
 |---|---|---|---|---|---|---|---|
-| slow, cold, low supply | ss, -40 C, 1.62 V | 136.5 mV | 2.184 ns | 0.883 ns | 542.9 mV | 0.762 ns | all met |
-| fast, hot, low supply | ff, 125 C, 1.62 V | 136.9 mV | 1.511 ns | 0.667 ns | 493.4 mV | 0.471 ns | all met |
-| fast, hot, high supply | ff, 125 C, 1.98 V | 182.7 mV | 1.127 ns | 0.498 ns | 643.5 mV | 0.330 ns | all met |
-| fast with res and cap high | ff, -40 C, 1.98 V | 232.6 mV | 1.020 ns | 0.416 ns | 882.7 mV, missed | 0.262 ns | all met |
-| slow with res and cap low | ss, -40 C, 1.62 V | 136.5 mV | 2.184 ns | 0.883 ns | 542.9 mV | 0.762 ns | all met |
+| slow, cold, low supply | ss, -40 C, 1.62 V | 158.9 mV | 2.074 ns | 0.863 ns | 543.5 mV | 0.537 ns | all met |
+| fast, hot, low supply | ff, 125 C, 1.62 V | 159.3 mV | 1.432 ns | 0.648 ns | 490.7 mV | 0.396 ns | all met |
+| fast, hot, high supply | ff, 125 C, 1.98 V | 207.3 mV | 1.072 ns | 0.488 ns | 641.2 mV | 0.283 ns | all met |
+| fast with res and cap high | ff, -40 C, 1.98 V | 272.3 mV | 0.976 ns | 0.406 ns | 891.2 mV, missed | 0.225 ns | all met |
+| slow with res and cap low | ss, -40 C, 1.62 V | 158.9 mV | 2.074 ns | 0.863 ns | 543.5 mV | 0.537 ns | all met |
 
 The read SNM was 336 mV or more at every crossing, the write margin 610 mV or more, and no state
 check counted an error. The function pattern at 50 MHz (10 ns high and low) read every bit right
@@ -308,7 +308,9 @@ and broke no word-line or select rule at ff, 125 C, 1.98 V and at ss, 125 C, 1.6
 phases with floating bitlines and data lines after the strobe hold at both. The only miss is the
 half-selected swing at ff, -40 C, which is on signoff/pending. The two passives crossings gave
 the figures of their plain corners exactly, as explained in the notes on the plan. The 50 MHz
-runs took 31 and 38 minutes of CPU, the access runs 5 to 8 minutes each.
+runs took 12 and 11 minutes of CPU, the access runs 2 to 3 minutes each. The same crossings on
+the 24 um core (commit 59625df, `-j 1`) had also met everything but the half-selected swing at
+ff, -40 C (882.7 mV), with the decision at ss, -40 C at 0.762 ns.
 
 ## Stability and start-up
 
