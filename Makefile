@@ -69,14 +69,14 @@ CROSSINGS_FLAGS ?=
 
 .PHONY: crossings
 
-crossings:
+crossings: layout
 	SIGNOFF=$(SIGNOFF) $(PYTHON) scripts/crossings.py $(CROSSINGS_FLAGS)
 
 # supply power split by block, typical, outside CI
 .PHONY: power-split
 
 # signoff sim exits 1 when a row is missed, which still leaves a whole run to split
-power-split:
+power-split: layout
 	$(SIGNOFF) sim signoff/hacsa.toml power --corner tt --samples 0 --out build/power -j 1; \
 		status=$$?; [ $$status -le 1 ] || exit $$status
 	$(PYTHON) scripts/power_split.py build/power/spec/power/tt build/power_split

@@ -467,6 +467,11 @@ which also makes signoff start two runs at a time.
     repository, so why it showed no gain is not known. Both
     configurations now set the option.
 
+34. The first crossings run after the 16 um core came in gave the old figures to the last digit
+    (0.762 ns decision at ss). It had simulated the previous drawing, because build/gds had not
+    been rebuilt since the layout changed. `make crossings` and `make power-split` now build the
+    layout first. CI was not affected, since `make test` draws the layout before signoff runs.
+
 ## Notes on the plan
 
 - The kit's combined models give the pfet_01v8 mismatch no geometry factor, so a 0.42/0.15 pfet
