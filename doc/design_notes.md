@@ -279,6 +279,23 @@ extracted periphery:
 | 16 um core, no wire on the amplifier's inner nodes and tail | 0.660 |
 | 16 um core, no wire at all | 0.574 |
 
+`make power-split` at 0a085dd, with the 16 um core and the packed layout, gives the macro's
+0.705 mW as follows:
+
+| Block | uW | Block | uW |
+|---|---|---|---|
+| eight drawn peripheries | 357.3 | input latches | 21.6 |
+| read cut and WLON | 39.5 | column-select replica | 19.5 |
+| column decoder | 34.5 | WEN | 19.3 |
+| PCHB | 30.5 | clock buffers | 18.4 |
+| SAE | 29.8 | word-line replica | 16.4 |
+| row decoder | 27.9 | DPCHB | 15.6 |
+| LCLK | 24.3 | CSEN | 14.8 |
+| WLEN | 21.9 | strobe chain | 10.4 |
+| CE and WE latches | 2.1 | array | 1.1 |
+
+The peripheries came down from 416.2 uW and SAE from 33.1 uW with the 24 um core.
+
 With the 16 um core the wire of the eight peripheries costs 132 uW, and the limit leaves room for
 27 uW of it, so no drawing of this circuit meets 0.6 mW. What is left for the layout is a few uW
 a change (moving the tail devices beside the latch pfets took 11 fF off SAE and added 2 to 3 fF
