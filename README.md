@@ -159,3 +159,9 @@ about 0.3 s of CPU a time point with eight whole-macro runs sharing one cache, w
 about 0.07 s (access: 74.4 minutes for 60,929 points). The design notes (Run time) compare each change's
 figures and CPU.
 
+A `.ci/run` of the later commit 488df8f, which changed only documents, comments and make targets
+outside CI, was run in a clean clone on six cores (`taskset -c 0-5`) to confirm the verdict. It
+gave the same verdicts and every figure of values.csv unchanged, in 40 minutes of wall time and
+228 CPU-minutes: with six whole-macro runs sharing the cache, a time point costs more CPU, so
+the budget is measured on two cores as above.
+
