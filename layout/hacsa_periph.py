@@ -151,7 +151,8 @@ BITLINES = {f"{side}{c}": (c * CELL_PITCH_WORDLINE + (0.65 if side == "bl" else 
             for side in ("bl", "blb")}
 
 # Sources and drains of strips 2 um and wider are strapped in met1 over their lower half only,
-# and li1 carries the upper half. Full straps coupled strongly to their neighbours on every finger.
+# and li1 carries the upper half. This took the amplifier's inner nodes from 27 to 28 fF of wire
+# to 21 to 25 fF; the li1 resistance it adds is not extracted.
 HALF_STRAP_WIDTH = 2
 
 # Mirror partners about the centre line. Every other net is its own mirror image.

@@ -230,6 +230,10 @@ wide strip took the block from 107.1 to 94.6 um tall, and the inner nodes down b
 The rest is spread over the met2 tracks, the met3 lanes and their crossings, with no large part
 left to remove.
 
+The half straps leave the upper half of each source and drain on li1 alone. The extraction gives
+capacitance only, so that resistance is in no figure here. By hand it is about 50 ohm on a 4 um
+core finger and about 75 ohm on a 6 um write-driver finger.
+
 ## Power
 
 Supply power at tt, 50 MHz, alternating reads and writes, split by block with `make power-split`
