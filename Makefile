@@ -80,3 +80,38 @@ power-split: layout
 	$(SIGNOFF) sim signoff/hacsa.toml power --corner tt --samples 0 --out build/power -j 1; \
 		status=$$?; [ $$status -le 1 ] || exit $$status
 	$(PYTHON) scripts/power_split.py build/power/spec/power/tt build/power_split
+
+# read-path model's cell check, self-test controller and its flow; CI runs all three through signoff
+.PHONY: model-check bist flow
+
+model-check:
+	$(PYTHON) model/read_path.py --cell-check build/model_check
+
+bist:
+	$(PYTHON) tb/run.py bench
+	$(PYTHON) tb/run.py reset
+
+flow:
+	$(PYTHON) flow/run.py
+
+# datasheet plots from a whole signoff run (DATASHEET_RUN) and fresh access and model runs, outside CI
+DATASHEET_RUN ?= build/signoff/hacsa
+DATASHEET_LABEL ?= signoff run in $(DATASHEET_RUN)
+DATASHEET_SIM_LABEL ?= signoff sim at $(shell git rev-parse --short HEAD)
+PLOT_PYTHON := build/venv/bin/python
+
+.PHONY: datasheet
+
+$(PLOT_PYTHON):
+	python3 -m venv --system-site-packages build/venv
+	build/venv/bin/pip install --quiet matplotlib
+
+# signoff sim exits 1 when a row is missed, which still leaves the runs to draw from
+datasheet: $(PLOT_PYTHON) layout
+	$(SIGNOFF) sim signoff/hacsa.toml access --corner tt --samples 0 --out build/datasheet/access -j 1; \
+		status=$$?; [ $$status -le 1 ] || exit $$status
+	$(SIGNOFF) sim signoff/hacsa.toml model --corner fs --samples 0 --out build/datasheet/model_run -j 1; \
+		status=$$?; [ $$status -le 1 ] || exit $$status
+	$(PLOT_PYTHON) scripts/datasheet_plots.py --signoff-out $(DATASHEET_RUN) \
+		--waves build/datasheet/access/spec/access/tt --model build/datasheet/model_run/spec/model/fs_temp_125 \
+		--label "$(DATASHEET_LABEL)" --model-label "$(DATASHEET_SIM_LABEL): access at tt, model at fs, 125 C"

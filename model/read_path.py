@@ -205,6 +205,7 @@ class Result:
     sense: object
     failure: Failure
     lobe_sigmas: tuple
+    waves: object
 
 
 def read_split(cell, column, waves, timing, vdd):
@@ -247,7 +248,48 @@ def model(folder, header, netlist, vdd):
     sense = sense_amp.parameters(header, netlist, vdd, folder / "sense")
     fail = failure(split, sense.systematic_mv * 1e-3, sense.offset_sigma_mv * 1e-3, split_sigma,
                    sense.noise_mv * 1e-3, cell.lobes, lobe_sigmas)
-    return Result(split, split_sigma, tau, cell.read_current[-1], timing, cell, column, sense, fail, lobe_sigmas)
+    return Result(split, split_sigma, tau, cell.read_current[-1], timing, cell, column, sense, fail, lobe_sigmas,
+                  waves)
+
+
+def stretched(waves, delay):
+    """The timing run's waveforms with a strobe chain longer by delay (s): every edge after the
+    word line's top moves by delay and the top is held meanwhile. A negative delay cuts into
+    the word line's rise."""
+    top = int(numpy.argmax(waves.word_line))
+    moment = waves.time[top]
+    keep = waves.time <= moment + min(delay, 0.0)
+    later = numpy.arange(waves.time.size) >= top
+    if delay < 0:
+        later &= waves.time > moment
+    time = numpy.concatenate([waves.time[keep], waves.time[later] + delay])
+    if numpy.any(numpy.diff(time) <= 0):
+        keep[numpy.nonzero(keep)[0][-1]] = False
+        time = numpy.concatenate([waves.time[keep], waves.time[later] + delay])
+
+    def move(wave):
+        return numpy.concatenate([wave[keep], wave[later]])
+
+    return blocks.TimingResult(time, move(waves.word_line), move(waves.select), move(waves.select_b),
+                               move(waves.strobe), move(waves.clock))
+
+
+def fail_against_delay(result, vdd, delays):
+    """Strobe delay after the word line (s) and log10 of the read failure per bit, for strobe
+    chains longer or shorter by each of delays."""
+    out = []
+    ratio = result.split_sigma / result.split
+    for delay in delays:
+        waves = stretched(result.waves, delay)
+        timing = window(waves.time, waves.word_line, waves.strobe, result.cell.word_volts,
+                        result.cell.read_current, vdd)
+        split = read_split(result.cell, result.column, waves, timing, vdd)
+        fail = failure(split, result.sense.systematic_mv * 1e-3, result.sense.offset_sigma_mv * 1e-3,
+                       ratio * split, result.sense.noise_mv * 1e-3, result.cell.lobes, result.lobe_sigmas)
+        sense = log10_q(fail.sense_sigmas) if split > 0 else 0.0
+        cell = log10_q(fail.cell_sigmas)
+        out.append((timing.strobe - timing.word_on, max(sense, cell), split))
+    return out
 
 
 def report(result, transistor):

@@ -306,6 +306,65 @@ a change (moving the tail devices beside the latch pfets took 11 fF off SAE and 
 to each x and sense node in a trial extraction, an estimated 5 uW in all). Closing the row needs less charge per cycle in the circuit, for
 example on the tail, which is pulled to VDD and discharged on every read.
 
+## Read-path model
+
+model/read_path.py predicts the split at the strobe and the read failure per bit at one corner, from
+block runs that its own bench makes there (model/blocks.py, model/sense_amp.py):
+
+| Block run | Gives |
+|---|---|
+| cell, DC | read current against the word line and against the bitline, leakage of an unselected cell, and the butterfly's two lobes, each again with 10 mV in series with one device's gate |
+| column, AC at 10 MHz | bitline capacitance (switch open) and data-line capacitance (switch closed, less the bitline) |
+| switch, DC | column-switch conductance against each gate voltage and the level of its source side |
+| timing, transient | the far bit's far-row word line, the column select pair and SAE of one read, from the control block, the latches, both decoders and the far row's real cells |
+| sense amplifier | offset sensitivities from trim searches with a series gate source, and noise from .noise |
+| access deck | the transistor split that the model is compared with |
+
+The cell's current follows the word line and the drooping bitline, and the switch shares the
+bitline's charge with the data line as its gates open and close. That is two capacitors and a
+time-varying conductance, integrated step by step. With the switch held on it reduces to the
+plan's split = I (t - tau) / (C_BL + C_DL) and tau = R_sw C_BL C_DL / (C_BL + C_DL). The split's
+sigma follows the read current's, from the cell devices' sensitivities and the kit's mismatch law.
+The sense term is Q((split - |offset|) / sqrt(sigma_os^2 + sigma_split^2 + sigma_n^2)) and the
+cell term Q(SNM_lobe / sigma_lobe) for each lobe, because a mismatch sample moves the two lobes
+apart and the smaller lobe's sensitivities alone understate the weaker one.
+
+At tt, 125 C the blocks give 136.5 uA of read current, 31 pA of leakage a cell, 32.5 fF of bitline
+and 53.4 fF of data line, and a word-line pulse of 0.161 ns at the far bit, of which 36 ps are lost
+to its edges. Most of the read happens with the switch's pfet still off, so the bitline alone swings
+about 0.4 V before the switch shares it. Against the access deck (signoff sim at 6624369) the
+model's split is within 1.9% at every corner (table in the datasheet).
+
+The sense-amplifier sum gives 3.30 to 3.85 mV of offset sigma against 3.67 to 3.96 mV from 40
+samples. It leaves out the mismatch outside the sense amplifier (switch, precharge, write driver),
+and a 40-sample sigma has about 11% of standard error. The input pair's sensitivity comes out 0.94
+to 0.96, not 1, because the data lines keep moving apart for a few picoseconds after the search
+reads its input at SAE. The noise is taken at a frozen bias (the nodes of the balanced trial when
+the outputs have fallen to 0.9 VDD, held by sources), integrated from 1 kHz to 1 / (2 t_decision):
+0.14 to 0.24 mV. A DC point with SAE high collapses the internal nodes and gave 19 mV, which is
+why it is not used. The figure moves from 0.15 to 0.25 mV with the bandwidth halved or doubled.
+
+The planted cell-ratio slip leaves the model's weaker lobe at 117.9 mV with a sigma of 14.5 mV at
+sf, 125 C, 1.62 V: the cell term moves from 1.4e-87 to 2.2e-16 per bit. That is still under 1e-9, so
+the model's own check (`make model-check`, the fault cell_ratio_model) holds the weaker lobe to the
+specification's 120 mV as well as the term to 1e-9.
+
+## Self-test controller
+
+rtl/hacsa_bist.sv runs March C- over the 128 words for each background 00, 55, 33 and 0F, 5,121
+cycles at 50 MHz. Every macro input leaves a falling-edge register, and a read is compared at the
+rising edge after the macro's own read edge. tb/ holds the bench with 25 planted memory faults
+(tests/cases/bist_memory_faults.txt, each with its expected first failing address and word) and
+the reset test, which runs on the RTL and on a Yosys netlist with the simulator's cell library.
+With the down elements run upward (the planted logic fault) the bench misses exactly the five
+cases that only a descending order finds. The macro's Verilog view (rtl/hacsa_macro.v) checks its
+own setup, hold and phase limits and spoils any access that breaks them.
+
+flow/ runs the stock OpenROAD flow on sky130hd with CORNERS = slow fast and a 5% derate. Every cell
+is padded by one site on each side. Without the padding, detailed routing took 135 s and the
+whole flow 241 s of CPU; with it, 146 s. The slacks are read after routing with the flow's own
+extraction at nominal RC at each corner, not with max and min RC.
+
 ## Corner crossings
 
 `make crossings` runs each block's shortest bench once at the crossings that the specification's
@@ -492,6 +551,26 @@ which also makes signoff start two runs at a time.
     (0.762 ns decision at ss). It had simulated the previous drawing, because build/gds had not
     been rebuilt since the layout changed. `make crossings` and `make power-split` now build the
     layout first. CI was not affected, since `make test` draws the layout before signoff runs.
+
+35. The model's first split assumed the switch shared the bitline's charge completely:
+    194 mV against 175.3 mV from the access deck at tt, 125 C (+10.7%). The access run's waveforms
+    showed 60 mV still between bitline and data line when the switch opened, because its pfet only
+    turns on late in the word-line pulse. The model now integrates the sharing through the
+    switch's conductance as its gates move.
+
+36. The first conductance table was looked up at the bitline's level, which had fallen 0.4 V, and
+    gave 125 mV (-28%). The pfet's source is the higher side, the data line still near VDD, and
+    the nfet's the lower. Looking each half up at its own source's level gave 177.3 mV (+1.1%).
+
+37. The model's cell check first held only the cell term to 1e-9. The planted cell-ratio slip
+    moved it from 1.4e-87 to 2.2e-16 and passed. The check now also holds the weaker lobe to the
+    specification's 120 mV, which the slip misses at 117.9 mV.
+
+38. A `signoff run --only faults` on a trimmed copy of the configuration, meant to try the two new
+    faults alone, started the whole specification on a clean copy as its reference (function
+    runs of 25 minutes) and was stopped. The two faults' own logs had already shown the catch:
+    the bench row failing with the down elements run upward, and the model check printing "cell
+    read stability below its bound" with the slip. The whole `.ci/run` judges both.
 
 ## Notes on the plan
 
