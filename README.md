@@ -27,7 +27,32 @@ sense amplifier whose input pair is sized from the offset and split budget.
 ```
 
 Pins: CLK, CE, WE, A[6:0], D[7:0], Q[7:0], VDD, VSS. The rising edge of CLK samples CE, WE, A
-and D; Q holds through write and idle cycles.
+and D; Q holds through write and idle cycles. doc/datasheet.md has the pins, timing, electrical
+table, power, the read-path model's failure probability by corner and the layout.
+
+## Self-test controller
+
+rtl/hacsa_bist.sv runs March C- ({w0} up(r0,w1) up(r1,w0) down(r0,w1) down(r1,w0) {r0}) over all
+128 words for each data background 00, 55, 33 and 0F, at 50 MHz. It launches every macro input on
+the falling edge of clk and compares Q at the rising edge after the macro's read edge. Outside a
+run the user port reaches the macro through the same registers. rtl/hacsa_macro.v is the macro's
+behavioural Verilog view.
+
+| Port | Dir | Function |
+|---|---|---|
+| clk | in | 50 MHz clock. State and compare registers use the rising edge, the macro inputs leave falling-edge registers. |
+| rst_n | in | Asynchronous reset, active low, released in step with clk. Every register is cleared. |
+| bist_start | in | A run starts at the first rising edge with bist_start high after it was low. Ignored during a run. |
+| bist_busy | out | High from the start edge until the last read has been compared, 5,121 cycles. |
+| bist_done | out | High from the end of a run until the next start or reset. |
+| bist_fail | out | High once any read of the run has differed; final when bist_done is high. |
+| bist_fail_addr[6:0] | out | Address of the first miscompare, 0 if none. |
+| bist_fail_data[7:0] | out | Word read there, 0 if none. |
+| user_ce, user_we | in | User access enable and write enable, sampled at the falling edge, passed on only outside a run. |
+| user_addr[6:0], user_d[7:0] | in | User address and write data, handled like user_ce. |
+| sram_ce, sram_we | out | Macro CE and WE, from falling-edge registers. |
+| sram_addr[6:0], sram_d[7:0] | out | Macro A and D, from falling-edge registers. |
+| sram_q[7:0] | in | Macro Q. The user reads Q from the same wires. |
 
 ## Results
 
@@ -52,9 +77,13 @@ pending list, and in SIGNOFF PASS for hacsa_periph.
 | read_snm: cell read SNM | at least 120 mV | 306.5 mV | sf, 125 C | met |
 | read_snm_mismatch: sigma/mean of read SNM | at most 0.1667 | 0.0419 | sf, 40 samples | met |
 | power: supply power at 50 MHz | at most 0.6 mW | 0.705 mW | tt | **not met**, pending with three attempts |
-| model_split, model_fail_stretch | at most 15 %, at most 1e-9 | not measured | | pending: model not built yet |
-| bist_bench, bist_reset | at most 0 | not measured | | pending: self-test controller not built yet |
-| bist_setup/hold slow and fast, bist_route | at least 0 ns, at most 0 | not measured | | pending: flow not written yet |
+| model_split: model split against the transistors, 125 C | at most 15 % | 1.84 % | ff | met |
+| model_fail_stretch (stretch goal): model read failure per bit | at most 1e-9 | 1.4e-87 | sf, 125 C | met |
+| bist_bench: self-checking bench failures | at most 0 | 0 | 25 planted memory faults and a clean memory | met |
+| bist_reset: outputs unknown after reset | at most 0 | 0 | RTL and Yosys netlist | met |
+| bist_setup_slow, bist_setup_fast: setup slack at 50 MHz, 5% derate | at least 0 ns | 2.084 and 3.282 ns | slow, fast | met |
+| bist_hold_slow, bist_hold_fast: hold slack, 5% derate | at least 0 ns | 0.559 and 0.182 ns | slow, fast | met |
+| bist_route: detailed-route violations | at most 0 | 0 | | met |
 | offset_sigma_drawn: offset sigma of the drawn block | at most 6 mV | 3.68 mV | sf, 20 samples | met |
 | write_margin_mismatch (own row): sigma/mean of write margin | at most 0.1667 | 0.0573 | fs, -40 C, 40 samples | met |
 | sense_decision (own row): SA decision with 5 mV | at most 0.8 ns | 0.537 ns | ss | met |
@@ -73,9 +102,11 @@ pending list, and in SIGNOFF PASS for hacsa_periph.
 | offset_systematic (own row): drawn block's offset, mismatch off | -0.5 to 0.5 mV | +0.23 mV | tt (-0.23 mV at sf) | met |
 
 The planted faults were each caught in the same run: a predecoder output tied active by
-word_line_rules, an access device typed 5 um wide by read_snm, and the input pair's gate wiring
-swapped in the layout by lvs of hacsa_periph. Each is a patch under tests/faults/ that signoff
-applies to a copy.
+word_line_rules, an access device typed 5 um wide by read_snm and by the model's cell check
+(`make model-check`: its weaker lobe falls to 117.9 mV against the specification's 120 mV and its
+failure term rises from 1.4e-87 to 2.2e-16 per bit), the input pair's gate wiring swapped in the
+layout by lvs of hacsa_periph, and the self-test's down-address elements run upward by bist_bench.
+Each is a patch under tests/faults/ that signoff applies to a copy.
 
 Rows marked "own row" are the project's own, in signoff/hacsa.toml and signoff/hacsa_periph.toml;
 the rest are the specification's. Every macro row simulates the extracted netlist of the drawn
@@ -91,6 +122,10 @@ periphery. signoff/pending lists what is not met or not built yet, and `make pen
     make layout-png   # doc/hacsa_periph_layout.png
     make crossings    # each block's shortest bench at the corner crossings, outside CI
     make power-split  # supply power split by block at typical, outside CI
+    make model-check  # the read-path model's cell figures at sf, 125 C, 1.62 V against their bounds
+    make bist         # the self-test controller's Icarus bench and reset test
+    make flow         # the self-test controller through the stock OpenROAD flow, with its slacks
+    make datasheet    # doc/datasheet_*.png from a whole signoff run (DATASHEET_RUN) and fresh runs
 
 `make test` fails on a verdict of SIGNOFF FAIL or SIGNOFF ERROR and prints signoff/pending. The
 lock check that `signoff run` makes compares the limits files with the locked copies of the
@@ -102,7 +137,9 @@ The project needs these tools on PATH: `signoff`, the sign-off command that judg
 the configurations in signoff/ (its last line is the verdict, and only **SIGNOFF PASS** is signed
 off; SIGNOFF OPEN means that everything that failed is on the pending list), ngspice 45 with
 libngspice, KLayout with its Python module, Magic and Netgen (used by signoff for the drawn block),
-Python 3 with NumPy, GNU make, git, patch, and the SKY130 kit under `$PDK_ROOT`.
+Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with NumPy,
+GNU make, git, patch, and the SKY130 kit under `$PDK_ROOT`. `make datasheet` also installs
+matplotlib into build/venv.
 
 ## Stability and start-up
 
@@ -119,10 +156,14 @@ counts any that lost its level (rows init_state_*).
 | circuits/ | one SPICE subcircuit a block; hacsa_macro, hacsa_column, hacsa_row_decoder and hacsa_array_load are typed out by scripts/ and say so |
 | layout/ | hacsa_periph.py, the klayout.db script that draws one bit's periphery |
 | benches/ | ngspice decks, the offset trim search (offset.py) and the function checker (check_function.py) |
-| scripts/ | generators of the regular netlists and the macro benches, the full-deck DRC, the layout picture, the crossing runs, the power split and the run-time table |
+| model/ | the read-path model (read_path.py), its block runs (blocks.py), the sense amplifier's sensitivities and noise (sense_amp.py) and the kit's mismatch law (kit.py) |
+| rtl/ | the self-test controller (hacsa_bist.sv) and the macro's Verilog view (hacsa_macro.v) |
+| tb/ | the controller's Icarus bench, the faulty-memory wrapper, the reset test and their runner (run.py) |
+| flow/ | the stock OpenROAD flow's configuration and constraints for the controller, and run.py |
+| scripts/ | generators of the regular netlists and the macro benches, the full-deck DRC, the layout picture, the crossing runs, the power split, the run-time table and the datasheet plots |
 | signoff/ | hacsa.toml and hacsa_periph.toml (the project's rows and benches), the two limits files (the specification's rows), pending |
 | tests/ | unit tests of the Python that measures; tests/cases holds their inputs, tests/faults the planted faults |
-| doc/ | design_notes.md (sizing, figures and every design failure), design_review.rst (review findings and what covers them), the layout picture |
+| doc/ | datasheet.md with its plots, design_notes.md (sizing, figures and every design failure), design_review.rst (review findings and what covers them), the layout picture |
 
 ## Run time
 
