@@ -21,8 +21,8 @@ reading of the plan. A later part that is not built yet is named as such.
      - high
      - Cell sized for a mean read SNM of at least 6 sigma there. The model adds the cell term to
        its failure probability.
-     - snm bench (rows read_snm, read_snm_mismatch). The model term comes with the model, not
-       built yet.
+     - snm bench (rows read_snm, read_snm_mismatch). The model's cell term Q(SNM_lobe /
+       sigma_lobe), in model_fail_stretch and in the model's own cell check (fault cell_ratio_model).
    * - R2
      - With SAE gated by CE alone, a write fired the sense amplifier and Q changed, and the chain
        fired SAE in the low phase after a write or idle cycle.
@@ -234,8 +234,11 @@ Figures quoted here are from ``signoff sim`` runs named in doc/design_notes.md.
    * - W4
      - The model's split ignored the data line's lag behind the bitline through the switch.
      - medium
-     - Comes with the read-path model, not built yet.
-     - model_split, pending.
+     - The model shares the bitline's charge onto the data line through the switch's conductance,
+       taken from a block run at each corner as the select lines move (design notes, Read-path
+       model). The lag turned out larger than the plan's 19 ps, because the switch's pfet opens
+       late in the word-line pulse.
+     - model_split: within 1.9% at every corner (CI of f847619).
    * - W5
      - A bound on the mean of 20 mismatch samples passes or fails by chance.
      - medium

@@ -56,12 +56,13 @@ behavioural Verilog view.
 
 ## Results
 
-All figures below come from `.ci/run` in a clean clone of commit 0107bbc on 2026-12-25, held to
+All figures below come from `.ci/run` in a clean clone of commit f847619 on 2026-12-26, held to
 two cores of this machine with `taskset -c 0,1` as on the project's 2-core machines (`signoff run`
 of signoff/hacsa.toml and signoff/hacsa_periph.toml). Every macro row simulates the extracted
 netlist of the drawn periphery. Each figure is the worst over the corners, points and samples
-that the row runs. The run ended in SIGNOFF OPEN for hacsa, with every row that failed on the
-pending list, and in SIGNOFF PASS for hacsa_periph.
+that the row runs. The run ended in SIGNOFF OPEN for hacsa, with the two rows that failed (power
+and half_select_swing) on the pending list, and in SIGNOFF PASS for hacsa_periph. Every figure
+of the circuit rows equals that of the CI of 0107bbc.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -167,42 +168,37 @@ counts any that lost its level (rows init_state_*).
 
 ## Run time
 
-Measured in the `.ci/run` of commit 0107bbc in a clean clone on 2026-12-25, held to two cores
-with `taskset -c 0,1` (this machine has 8; the project's machines have 2, and signoff starts as
-many runs at once as it is given cores), with `/usr/bin/time -v` around the whole run and
-`scripts/run_times.py` over signoff's output folders. Nothing else ran on those two cores.
+Measured in the `.ci/run` of commit f847619 in a clean clone on 2026-12-26, with an empty HOME,
+held to two cores with `taskset -c 0,1` (this machine has 8; the project's machines have 2, and
+signoff starts as many runs at once as it is given cores), with `/usr/bin/time -v` around the
+whole run and `scripts/run_times.py` over signoff's output folders. Nothing else ran on those two
+cores.
 
 | Bench | Runs | Minutes, run folders | Transient time points | Most in one run |
 |---|---|---|---|---|
-| access | 51 | 74.4 | 60,929 | 1,375 |
-| function | 5 | 48.8 | 38,376 | 8,582 |
-| offset (200 in hacsa.toml, 42 in hacsa_periph.toml) | 242 | 16.8 | | |
-| control (5, and 5 more for the planted decoder fault) | 10 | 11.0 | 5,700 | 644 |
-| snm (90, and 10 more for the planted cell-ratio fault) | 100 | 2.1 | | |
-| power | 1 | 1.7 | 1,647 | 1,647 |
-| write_margin | 80 | 0.8 | | |
-| sense | 1 | 0.1 | | |
-| planted faults' builds and checks | 3 | 4.3 | | |
+| access | 51 | 71.5 | 60,929 | 1,375 |
+| function | 5 | 45.6 | 38,376 | 8,582 |
+| offset (200 in hacsa.toml, 42 in hacsa_periph.toml) | 242 | 17.1 | | |
+| model (one a corner, each with its block runs, sense searches and access deck) | 5 | 13.7 | | |
+| control | 5 | 3.4 | 2,848 | 642 |
+| bist_flow (the stock OpenROAD flow) | 1 | 2.3 | | |
+| power | 1 | 1.9 | 1,647 | 1,647 |
+| snm | 90 | 1.7 | | |
+| write_margin | 80 | 0.9 | | |
+| sense, bist, bist_reset | 3 | 0.2 | | |
+| planted faults (control 5, snm 10, bist 1, builds and the model's cell check) | 20 | 10.6 | 2,852 | 644 |
 
 | Whole `.ci/run` | |
 |---|---|
-| wall time | 79 min 3 s |
-| user + system CPU | 150 min 52 s + 2 min 21 s = 153 CPU-minutes (budget 180) |
-| largest process | 2,345,816 kB resident (one whole-macro ngspice run) |
+| wall time | 83 min 30 s |
+| user + system CPU | 160 min 35 s + 2 min 30 s = 163 CPU-minutes (budget 180) |
+| largest process | 2,345,868 kB resident (one whole-macro ngspice run) |
 
 A run folder's minutes run from its command file to the last write of its log, so they count a
-run's waits as well. The budget is met, with 27 CPU-minutes to spare for the model, the
-self-test controller and its flow. The access and function benches are 80% of it. The earlier
-CI of 5a608ab took 556 CPU-minutes, on all 8 cores. Three changes brought it down without
-dropping a row, corner, sample or check: ngspice's KLU solver in place of its default Sparse 1.3,
-device bypass in the macro decks, and a 25 ps largest step in the offset trials. The earlier runs also paid
-about 0.3 s of CPU a time point with eight whole-macro runs sharing one cache, where this run paid
-about 0.07 s (access: 74.4 minutes for 60,929 points). The design notes (Run time) compare each change's
-figures and CPU.
-
-A `.ci/run` of the later commit 488df8f, which changed only documents, comments and make targets
-outside CI, was run in a clean clone on six cores (`taskset -c 0-5`) to confirm the verdict. It
-gave the same verdicts and every figure of values.csv unchanged, in 40 minutes of wall time and
-228 CPU-minutes: with six whole-macro runs sharing the cache, a time point costs more CPU, so
-the budget is measured on two cores as above.
+run's waits as well. The access and function benches are three quarters of the budget, and the
+model, the self-test controller and its flow added 16 minutes to the 153 CPU-minutes of the CI of
+0107bbc. The earlier CI of 5a608ab took 556 CPU-minutes, on all 8 cores. Three changes brought it
+down without dropping a row, corner, sample or check: ngspice's KLU solver in place of its
+default Sparse 1.3, device bypass in the macro decks, and a 25 ps largest step in the offset
+trials. The design notes (Run time) compare each change's figures and CPU.
 

@@ -4,7 +4,7 @@ Hacsa is a synchronous 128-word by 8-bit single-port SRAM macro on SKY130 for 1.
 
 A March C- self-test controller (rtl/hacsa_bist.sv) sits beside the macro and closes timing at 50 MHz on sky130_fd_sc_hd.
 
-Figures below name the run that made them. "CI of 0107bbc" is the whole `.ci/run` of that commit, whose circuits, benches and layout are the ones in this release. The model, the self-test controller and the flow came later and were run with `signoff sim` at 6624369.
+Every figure below comes from the whole `.ci/run` of commit f847619 in a clean clone ("CI of f847619"), held to two cores. The waveform and the failure curve are reruns of that run's own access deck at tt and model inputs at fs, 125 C. Later commits changed only documents.
 
 ## Pins
 
@@ -32,12 +32,12 @@ Q    old word =========================XXX new word ==========
 
 | Parameter | Min | Max | Unit | Worst figure and where | Run |
 |---|---|---|---|---|---|
-| Setup of CE, WE, A, D to CLK rising | 0.5 | | ns | every bench applies inputs settled 0.5 ns ahead of the edge | CI of 0107bbc |
-| Hold of CE, WE, A, D after CLK rising | 0.5 | | ns | CLK pin to latches closed 0.194 ns, ss | CI of 0107bbc |
-| Read access, CLK rising to Q at 50%, every corner | | 4.5 | ns | 2.074 ns, ss, -40 C, 1.62 V | CI of 0107bbc |
-| Read access, typical | | 2.5 | ns | 1.355 ns, tt, 25 C, 1.8 V | CI of 0107bbc |
-| Write, CLK rising to the cell flipping | | 3 | ns | 0.863 ns, ss, -40 C | CI of 0107bbc |
-| CLK high phase | 5 | | ns | the function bench runs at 5 ns high, 3 ns low | CI of 0107bbc |
+| Setup of CE, WE, A, D to CLK rising | 0.5 | | ns | every bench applies inputs settled 0.5 ns ahead of the edge | CI of f847619 |
+| Hold of CE, WE, A, D after CLK rising | 0.5 | | ns | CLK pin to latches closed 0.194 ns, ss | CI of f847619 |
+| Read access, CLK rising to Q at 50%, every corner | | 4.5 | ns | 2.074 ns, ss, -40 C, 1.62 V | CI of f847619 |
+| Read access, typical | | 2.5 | ns | 1.355 ns, tt, 25 C, 1.8 V | CI of f847619 |
+| Write, CLK rising to the cell flipping | | 3 | ns | 0.863 ns, ss, -40 C | CI of f847619 |
+| CLK high phase | 5 | | ns | the function bench runs at 5 ns high, 3 ns low | CI of f847619 |
 | CLK low phase | 3 | | ns | | |
 | Cycle | 8 | | ns | | |
 
@@ -55,45 +55,45 @@ Rows of the specification (the locked rows) come first, then the project's own r
 
 | Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|
-| function_tt: bits read wrong, typical | at most 0 | 0 | tt | CI of 0107bbc | met |
-| function: bits read wrong, every corner | at most 0 | 0 | all five corners | CI of 0107bbc | met |
-| offset_sigma: sense-amplifier offset sigma, untrimmed | at most 6 mV | 3.96 mV | tt, 40 samples | CI of 0107bbc | met |
-| offset_sigma_stretch (stretch) | at most 4 mV | 3.96 mV | tt, 40 samples | CI of 0107bbc | met |
-| split: data-line split at the strobe, 125 C | at least 60 mV | 134.2 mV | fs, 1.62 V | CI of 0107bbc | met |
-| access: read access, every corner | at most 4.5 ns | 2.074 ns | ss, -40 C | CI of 0107bbc | met |
-| access_tt: read access, typical | at most 2.5 ns | 1.355 ns | tt | CI of 0107bbc | met |
-| write: clock edge to the cell flipping | at most 3 ns | 0.863 ns | ss, -40 C | CI of 0107bbc | met |
-| read_mismatch: bits read wrong under mismatch | at most 0 | 0 | sf, ss, fs, 10 samples each | CI of 0107bbc | met |
-| read_snm: cell read SNM | at least 120 mV | 306.5 mV | sf, 125 C | CI of 0107bbc | met |
-| read_snm_mismatch: sigma/mean of read SNM | at most 0.1667 | 0.0419 | sf, 40 samples | CI of 0107bbc | met |
-| power: supply power, 50 MHz, reads and writes alternating | at most 0.6 mW | 0.705 mW | tt | CI of 0107bbc | **not met** |
-| model_split: model split against the transistors, 125 C | at most 15 % | 1.84 % | ff | signoff sim at 6624369 | met |
-| model_fail_stretch: model read failure per bit (stretch) | at most 1e-9 | 1.4e-87 | sf, 125 C | signoff sim at 6624369 | met |
-| bist_bench: self-checking bench failures | at most 0 | 0 | | signoff sim at 6624369 | met |
-| bist_reset: outputs unknown after reset | at most 0 | 0 | RTL and Yosys netlist | signoff sim at 6624369 | met |
-| bist_setup_slow, bist_setup_fast: setup slack at 50 MHz, 5% derate | at least 0 ns | 2.084 ns | slow corner | signoff sim at 6624369 | met |
-| bist_hold_slow, bist_hold_fast: hold slack, 5% derate | at least 0 ns | 0.182 ns | fast corner | signoff sim at 6624369 | met |
-| bist_route: detailed-route violations | at most 0 | 0 | | signoff sim at 6624369 | met |
-| offset_sigma_drawn: offset sigma of the drawn block | at most 6 mV | 3.68 mV | sf, 20 samples | CI of 0107bbc | met |
-| write_margin_mismatch (own): sigma/mean of write margin | at most 0.1667 | 0.0573 | fs, -40 C, 40 samples | CI of 0107bbc | met |
-| sense_decision (own): decision with 5 mV of input | at most 0.8 ns | 0.537 ns | ss | CI of 0107bbc | met |
-| precharge_equal (own): pairs apart after a 3 ns low phase | at most 1 mV | 0.188 mV | ff, -40 C | CI of 0107bbc | met |
-| precharge_level (own): lines below VDD after a 3 ns low phase | at most 50 mV | 0.179 mV | ss, 125 C | CI of 0107bbc | met |
-| latch_close (own): CLK pin to the input latches closed | at most 0.3 ns | 0.194 ns | ss | CI of 0107bbc | met |
-| word_line_rules, column_select_rules (own): pulse faults per cycle | at most 0 | 0 | all five corners | CI of 0107bbc | met |
-| precharge_lead, precharge_lag (own): precharge around the word line | at least 0 ns | 0.112 ns | ff | CI of 0107bbc | met |
-| dl_precharge_after_switch (own): DPCHB on after the switch is off | at least 0 ns | 0.083 ns | ff | CI of 0107bbc | met |
-| word_line_cut (own): far word line down before the tail falls | at least 0 ns | 0.127 ns | ff, 125 C | CI of 0107bbc | met |
-| switch_cut (own): column switch off before the tail falls | at least 0 ns | 0.036 ns | ff, 125 C | CI of 0107bbc | met |
-| half_select_swing (own): half-selected bitline swing in a read | at most 700 mV | 891.2 mV | ff, -40 C | CI of 0107bbc | **not met** |
-| init_state_* (own): .ic nodes that lost their level | at most 0 | 0 | every point of every bench | CI of 0107bbc | met |
-| offset_systematic (own): drawn block's offset, mismatch off | -0.5 to 0.5 mV | +0.23 mV | tt (-0.23 mV at sf) | CI of 0107bbc | met |
+| function_tt: bits read wrong, typical | at most 0 | 0 | tt | CI of f847619 | met |
+| function: bits read wrong, every corner | at most 0 | 0 | all five corners | CI of f847619 | met |
+| offset_sigma: sense-amplifier offset sigma, untrimmed | at most 6 mV | 3.96 mV | tt, 40 samples | CI of f847619 | met |
+| offset_sigma_stretch (stretch) | at most 4 mV | 3.96 mV | tt, 40 samples | CI of f847619 | met |
+| split: data-line split at the strobe, 125 C | at least 60 mV | 134.2 mV | fs, 1.62 V | CI of f847619 | met |
+| access: read access, every corner | at most 4.5 ns | 2.074 ns | ss, -40 C | CI of f847619 | met |
+| access_tt: read access, typical | at most 2.5 ns | 1.355 ns | tt | CI of f847619 | met |
+| write: clock edge to the cell flipping | at most 3 ns | 0.863 ns | ss, -40 C | CI of f847619 | met |
+| read_mismatch: bits read wrong under mismatch | at most 0 | 0 | sf, ss, fs, 10 samples each | CI of f847619 | met |
+| read_snm: cell read SNM | at least 120 mV | 306.5 mV | sf, 125 C | CI of f847619 | met |
+| read_snm_mismatch: sigma/mean of read SNM | at most 0.1667 | 0.0419 | sf, 40 samples | CI of f847619 | met |
+| power: supply power, 50 MHz, reads and writes alternating | at most 0.6 mW | 0.705 mW | tt | CI of f847619 | **not met** |
+| model_split: model split against the transistors, 125 C | at most 15 % | 1.84 % | ff | CI of f847619 | met |
+| model_fail_stretch: model read failure per bit (stretch) | at most 1e-9 | 1.4e-87 | sf, 125 C | CI of f847619 | met |
+| bist_bench: self-checking bench failures | at most 0 | 0 | | CI of f847619 | met |
+| bist_reset: outputs unknown after reset | at most 0 | 0 | RTL and Yosys netlist | CI of f847619 | met |
+| bist_setup_slow, bist_setup_fast: setup slack at 50 MHz, 5% derate | at least 0 ns | 2.084 ns | slow corner | CI of f847619 | met |
+| bist_hold_slow, bist_hold_fast: hold slack, 5% derate | at least 0 ns | 0.182 ns | fast corner | CI of f847619 | met |
+| bist_route: detailed-route violations | at most 0 | 0 | | CI of f847619 | met |
+| offset_sigma_drawn: offset sigma of the drawn block | at most 6 mV | 3.68 mV | sf, 20 samples | CI of f847619 | met |
+| write_margin_mismatch (own): sigma/mean of write margin | at most 0.1667 | 0.0573 | fs, -40 C, 40 samples | CI of f847619 | met |
+| sense_decision (own): decision with 5 mV of input | at most 0.8 ns | 0.537 ns | ss | CI of f847619 | met |
+| precharge_equal (own): pairs apart after a 3 ns low phase | at most 1 mV | 0.188 mV | ff, -40 C | CI of f847619 | met |
+| precharge_level (own): lines below VDD after a 3 ns low phase | at most 50 mV | 0.179 mV | ss, 125 C | CI of f847619 | met |
+| latch_close (own): CLK pin to the input latches closed | at most 0.3 ns | 0.194 ns | ss | CI of f847619 | met |
+| word_line_rules, column_select_rules (own): pulse faults per cycle | at most 0 | 0 | all five corners | CI of f847619 | met |
+| precharge_lead, precharge_lag (own): precharge around the word line | at least 0 ns | 0.112 ns | ff | CI of f847619 | met |
+| dl_precharge_after_switch (own): DPCHB on after the switch is off | at least 0 ns | 0.083 ns | ff | CI of f847619 | met |
+| word_line_cut (own): far word line down before the tail falls | at least 0 ns | 0.127 ns | ff, 125 C | CI of f847619 | met |
+| switch_cut (own): column switch off before the tail falls | at least 0 ns | 0.036 ns | ff, 125 C | CI of f847619 | met |
+| half_select_swing (own): half-selected bitline swing in a read | at most 700 mV | 891.2 mV | ff, -40 C | CI of f847619 | **not met** |
+| init_state_* (own): .ic nodes that lost their level | at most 0 | 0 | every point of every bench | CI of f847619 | met |
+| offset_systematic (own): drawn block's offset, mismatch off | -0.5 to 0.5 mV | +0.23 mV | tt (-0.23 mV at sf) | CI of f847619 | met |
 
 ![Offset of the drawn sense amplifier](datasheet_offset.png)
 
 ## Power
 
-At tt, 25 C, 1.8 V and 50 MHz with reads and writes alternating, the macro draws 0.705 mW (CI of 0107bbc), against the specification's 0.6 mW. The eight peripheries take 357 uW of it and the sense-amplifier enable line 30 uW (power split at 488df8f). With no wire at all in the peripheries the macro would still draw 0.574 mW, so the row stands as not met, with its three attempts in the design notes (Power).
+At tt, 25 C, 1.8 V and 50 MHz with reads and writes alternating, the macro draws 0.705 mW (CI of f847619), against the specification's 0.6 mW. The eight peripheries take 357 uW of it and the sense-amplifier enable line 30 uW (power split at 488df8f, the same circuits). With no wire at all in the peripheries the macro would still draw 0.574 mW, so the row stands as not met, with its three attempts in the design notes (Power).
 
 ## Read failure probability
 
@@ -107,7 +107,7 @@ The read-path model (model/read_path.py) predicts the split at the strobe from b
 | sf | 1.62 V | 164.1 mV | 162.1 mV | +1.23 % | 3.65 mV | 0.21 mV | 1.4e-87 |
 | fs | 1.62 V | 135.0 mV | 134.2 mV | +0.59 % | 3.57 mV | 0.21 mV | 4.1e-89 |
 
-All from `signoff sim signoff/hacsa.toml model` at 6624369. At tt, ff and sf the failure is set by the cell's read stability (19.8 sigma on the weaker lobe at sf), at ss and fs by the sense amplifier (20.0 sigma at fs). The plot below sweeps the model's strobe delay at fs, the corner with the least split. With the strobe 0.12 ns earlier than built, the model still gives about 1e-23 per bit.
+All from the CI of f847619. At tt, ff and sf the failure is set by the cell's read stability (19.8 sigma on the weaker lobe at sf), at ss and fs by the sense amplifier (20.0 sigma at fs). The plot below sweeps the model's strobe delay at fs, the corner with the least split. With the strobe 0.12 ns earlier than built, the model still gives about 1e-23 per bit.
 
 ![Read failure against strobe delay](datasheet_failure.png)
 
