@@ -11,14 +11,13 @@ import numpy
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "benches"))
 import gen_macro as macro  # noqa: E402
+from offset import ERRORS  # noqa: E402
 
 STANDARD_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SPICE_INIT = ["set num_threads=1", "set ngbehavior=hs"]
 
-ERRORS = re.compile(r"\berror\b|timestep too small|aborted|singular matrix|ic on non-existent node|"
-                    r"unknown subckt|could not find|can't find|cannot open|can't open|unable to open|"
-                    r"no such|is not a valid|undefined", re.I)
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 
 # the read that the model follows: far row, column 0, of the far bit

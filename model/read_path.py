@@ -16,6 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
 import kit  # noqa: E402
 import sense_amp  # noqa: E402
+from offset import first_crossing  # noqa: E402
 
 UNSELECTED_CELLS = 31
 
@@ -27,6 +28,12 @@ def q_function(x):
     return 0.5 * math.erfc(x / math.sqrt(2.0))
 
 
+def log10_sum(*logs):
+    """log10 of a sum of terms given as their log10."""
+    top = max(logs)
+    return top + math.log10(sum(10 ** (value - top) for value in logs))
+
+
 def log10_q(x):
     """log10 of q_function(x), also where the value itself underflows."""
     value = q_function(x)
@@ -34,18 +41,6 @@ def log10_q(x):
         return math.log10(value)
     # asymptotic series of the tail
     return (-x * x / 2 - math.log(x * math.sqrt(2 * math.pi)) + math.log1p(-1 / x ** 2 + 3 / x ** 4)) / math.log(10)
-
-
-def crossing(time, wave, level, rising, start=None):
-    """First time wave passes level in the given direction (after start), linearly interpolated."""
-    beyond = wave > level if rising else wave < level
-    if start is not None:
-        beyond &= time >= start
-    found = numpy.nonzero(beyond)[0]
-    if found.size == 0 or found[0] == 0:
-        return None
-    k = found[0]
-    return float(time[k - 1] + (level - wave[k - 1]) / (wave[k] - wave[k - 1]) * (time[k] - time[k - 1]))
 
 
 @dataclass
@@ -61,9 +56,9 @@ def window(time, word_line, strobe, word_volts, read_current, vdd):
     the full current, gives the pulse's effective length; the ramp is what the edges cost against
     a pulse that switches at VDD/2."""
     half = vdd / 2
-    on = crossing(time, word_line, half, True)
-    off = crossing(time, word_line, half, False, on) if on is not None else None
-    fire = crossing(time, strobe, half, True, on) if on is not None else None
+    on = first_crossing(time, word_line, half, time[0], rising=True)
+    off = first_crossing(time, word_line, half, on, rising=False) if on is not None else None
+    fire = first_crossing(time, strobe, half, on, rising=True) if on is not None else None
     if on is None or off is None or fire is None:
         raise blocks.SimulationError("the far word line made no pulse, or SAE never fired")
     share = numpy.interp(word_line, word_volts, read_current / read_current[-1])
@@ -126,14 +121,14 @@ def device_sigmas(devices):
 
 @dataclass
 class Failure:
-    sense: float
-    cell: float
+    sense_log: float      # log10 of each term per bit
+    cell_log: float
     sense_sigmas: float
-    cell_sigmas: float
+    cell_sigmas: float    # the weaker lobe's
 
     @property
-    def total(self):
-        return self.sense + self.cell
+    def total_log(self):
+        return log10_sum(self.sense_log, self.cell_log)
 
 
 def failure(split, systematic, offset_sigma, split_sigma, noise_sigma, lobes, lobe_sigmas):
@@ -144,8 +139,8 @@ def failure(split, systematic, offset_sigma, split_sigma, noise_sigma, lobes, lo
     spread = math.sqrt(offset_sigma ** 2 + split_sigma ** 2 + noise_sigma ** 2)
     margin = (split - abs(systematic)) / spread
     cell_margins = [lobe / sigma for lobe, sigma in zip(lobes, lobe_sigmas)]
-    cell = sum(10 ** log10_q(m) for m in cell_margins)
-    return Failure(10 ** log10_q(margin), cell, margin, min(cell_margins))
+    cell_log = log10_sum(*(log10_q(m) for m in cell_margins))
+    return Failure(log10_q(margin), cell_log, margin, min(cell_margins))
 
 
 def probability_text(value_log10):
@@ -286,9 +281,7 @@ def fail_against_delay(result, vdd, delays):
         split = read_split(result.cell, result.column, waves, timing, vdd)
         fail = failure(split, result.sense.systematic_mv * 1e-3, result.sense.offset_sigma_mv * 1e-3,
                        ratio * split, result.sense.noise_mv * 1e-3, result.cell.lobes, result.lobe_sigmas)
-        sense = log10_q(fail.sense_sigmas) if split > 0 else 0.0
-        cell = log10_q(fail.cell_sigmas)
-        out.append((timing.strobe - timing.word_on, max(sense, cell), split))
+        out.append((timing.strobe - timing.word_on, fail.total_log if split > 0 else 0.0, split))
     return out
 
 
@@ -318,13 +311,10 @@ def report(result, transistor):
         error = (result.split - transistor) / transistor * 100
         out += [f"split_transistor_mv = {transistor * 1e3:.6g}", f"split_error_signed_pct = {error:.4g}",
                 f"split_error_pct = {abs(error):.4g}"]
-    sense_log = log10_q(result.failure.sense_sigmas)
-    cell_log = math.log10(sum(10 ** log10_q(m) for m in (lobe / sigma for lobe, sigma in
-                                                          zip(result.cell.lobes, result.lobe_sigmas))) or 1e-308)
-    total_log = max(sense_log, cell_log) + math.log10(1 + 10 ** (min(sense_log, cell_log) - max(sense_log, cell_log)))
-    out += [f"sense_fail_probability = {probability_text(sense_log)}",
-            f"cell_fail_probability = {probability_text(cell_log)}",
-            f"fail_probability = {probability_text(total_log)}"]
+    fail = result.failure
+    out += [f"sense_fail_probability = {probability_text(fail.sense_log)}",
+            f"cell_fail_probability = {probability_text(fail.cell_log)}",
+            f"fail_probability = {probability_text(fail.total_log)}"]
     return out
 
 
@@ -348,8 +338,7 @@ def cell_check(folder):
     cell = blocks.cell_block(folder / "cell", header, blocks.ROOT / "circuits" / "hacsa_cell.sp", vdd)
     sigmas = device_sigmas(cell.devices)
     lobe_sigmas = [sigma_sum(sensitivity, sigmas) for sensitivity in cell.lobe_sensitivity]
-    margins = [lobe / sigma for lobe, sigma in zip(cell.lobes, lobe_sigmas)]
-    probability = sum(10 ** log10_q(margin) for margin in margins)
+    probability = 10 ** failure(1.0, 0.0, 1.0, 0.0, 0.0, cell.lobes, lobe_sigmas).cell_log
     lines = [f"lobes {cell.lobes[0] * 1e3:.1f} and {cell.lobes[1] * 1e3:.1f} mV, sigma "
              f"{lobe_sigmas[0] * 1e3:.2f} and {lobe_sigmas[1] * 1e3:.2f} mV",
              f"cell failure probability {probability:.3g} per bit at {process}, {temperature} C, {vdd} V "

@@ -105,7 +105,7 @@ def read_waveform(run, label, out):
     data = numpy.loadtxt(folder / "waves.txt")
     time = data[:, 0] * 1e9
     wave = {name: data[:, 2 * k + 1] for k, name in enumerate(probes)}
-    clock = read_path.crossing(data[:, 0], wave["v(clk)"], wave["v(clk)"].max() / 2, True, 17.5e-9)
+    clock = read_path.first_crossing(data[:, 0], wave["v(clk)"], wave["v(clk)"].max() / 2, 17.5e-9, rising=True)
     if clock is None:
         sys.exit("no clock edge at the first read")
     start = clock * 1e9 - 0.3

@@ -60,7 +60,10 @@ class Tail(unittest.TestCase):
         fail = read_path.failure(0.100, 0.0, 0.004, 0.003, 0.0, (0.3, 0.2), (0.05, 0.04))
         self.assertAlmostEqual(fail.sense_sigmas, 20.0)
         self.assertAlmostEqual(fail.cell_sigmas, 5.0)
-        self.assertAlmostEqual(fail.cell, read_path.q_function(6.0) + read_path.q_function(5.0), delta=1e-12)
+        self.assertAlmostEqual(10 ** fail.cell_log, read_path.q_function(6.0) + read_path.q_function(5.0), delta=1e-12)
+        self.assertAlmostEqual(fail.sense_log, math.log10(2.753624118e-89), delta=1e-6)
+        # terms far below the smallest double still add up
+        self.assertAlmostEqual(read_path.log10_sum(-400.0, -400.0), -400.0 + math.log10(2), delta=1e-9)
         # the systematic offset eats into the split whatever its sign
         for systematic in (0.010, -0.010):
             self.assertAlmostEqual(read_path.failure(0.100, systematic, 0.004, 0.003, 0.0, (0.3, 0.3),

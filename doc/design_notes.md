@@ -572,6 +572,14 @@ which also makes signoff start two runs at a time.
     the bench row failing with the down elements run upward, and the model check printing "cell
     read stability below its bound" with the slip. The whole `.ci/run` judges both.
 
+39. A reading of the change before it closed found the model's block runs checking ngspice's log
+    with their own copy of the offset bench's error pattern, and the copy had lost "transient op",
+    the sign of a failed operating point that ngspice turns into a transient one. The block runs
+    now use the offset bench's pattern itself, and the model its crossing function. The same
+    reading found the cell term computed three times, once with a floor of 1e-308 that would have
+    printed a false probability had a term underflowed. The failure terms are now kept as log10
+    throughout. The model at tt gave the same figures to the last digit (signoff sim, model, tt).
+
 ## Notes on the plan
 
 - The kit's combined models give the pfet_01v8 mismatch no geometry factor, so a 0.42/0.15 pfet
