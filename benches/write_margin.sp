@@ -2,16 +2,25 @@
 vsupply vdd 0 {vdd}
 vground vss 0 0
 vbl bl 0 {vdd}
-vblb blb 0 {vdd}
 vwl wl 0 {vdd}
 xcell bl blb wl vdd vss hacsa_cell
+
+* The high bitline is held by the write driver through the column switch, as in a write of 0 in
+* column 0, not by a source: against the cell's pull-down it sags, and the margin is taken there.
+* The driver's low side and the other columns' bitlines are left on their own precharged nodes.
+vhigh vdd_lines 0 {vdd}
+vlow vss_lines 0 0
+xperiph driven_low blb vdd_lines vdd_lines vdd_lines vdd_lines vdd_lines vdd_lines
++ vdd_lines vss_lines vss_lines vss_lines vss_lines vdd_lines vdd_lines vdd_lines
++ vdd_lines vdd_lines vdd_lines vss_lines vdd_lines sae_low q_open vdd vss hacsa_periph
+vsae sae_low 0 0
 
 * .ic has no effect on a DC sweep, so the state is set by .nodeset and checked at the first point.
 * Each point starts from the one before, so the sweep stays on the q-high branch until it vanishes.
 .nodeset v(xcell.q)={vdd} v(xcell.qb)=0
 
 .control
-save v(bl) v(xcell.q) v(xcell.qb) v(vdd)
+save v(bl) v(blb) v(xcell.q) v(xcell.qb) v(vdd)
 
 op
 let supply = v(vdd)
@@ -50,6 +59,8 @@ if flip = 0
 end
 
 let write_margin_mv = bitline[flip] / 1m
-print write_margin_mv
+let high_bitline = v(blb)
+let high_bitline_mv = high_bitline[flip - 1] / 1m
+print write_margin_mv high_bitline_mv
 .endc
 .end

@@ -14,11 +14,12 @@ EDGE_NS = 0.1
 # ngspice caps its time step at the print step unless a larger maximum is given. The edges
 # set their own steps, so 400 ps only bounds the quiet parts of a cycle.
 MAX_STEP_PS = 400
-INPUT_DELAY_NS = 0.5
-# A late input starts to move this long before its clock edge at the source. With the kit
-# buffers' delay (about 0.1 ns each, 0.15 ns to settle) it has settled at the pin 0.5 ns ahead
-# of the clock pin's edge, which tests the datasheet's setup time.
-SETUP_SOURCE_NS = 0.65
+# Input timing at the sources, taken at the 50% points of their 100 ps edges. The kit buffers
+# in front of the pins delay CLK and the other inputs by different amounts, so these were set from
+# the pin timing that the benches measure (setup_ns and hold_ns, CLK pin 50% to input pin 50%):
+# each input moves at most 0.5 ns after the CLK pin's edge and settles at most 0.5 ns before it.
+HOLD_SOURCE_NS = 0.51
+SETUP_SOURCE_NS = 0.40
 
 # instance and node names inside the blocks, for .ic and probes. The periphery of a bit is
 # simulated from its extracted netlist, which is flat: the sense amplifier's node x/n is x_n there.
@@ -118,9 +119,9 @@ class Bench:
         for k in range(1, len(values)):
             if values[k] != values[k - 1]:
                 if self.cycles[k].late:
-                    start = self.rise_ns(k) - SETUP_SOURCE_NS - EDGE_NS
+                    start = self.rise_ns(k) - SETUP_SOURCE_NS - EDGE_NS / 2
                 else:
-                    start = self.rise_ns(k - 1) + INPUT_DELAY_NS
+                    start = self.rise_ns(k - 1) + HOLD_SOURCE_NS - EDGE_NS / 2
                 points.append((start, values[k - 1]))
                 points.append((start + EDGE_NS, values[k]))
         text = " ".join(f"{t:.3f}n {'{vdd}' if v else '0'}" for t, v in points)
@@ -134,6 +135,55 @@ class Bench:
             points += [(rise, 0), (rise + EDGE_NS, 1), (fall, 1), (fall + EDGE_NS, 0)]
         text = " ".join(f"{t:.3f}n {'{vdd}' if v else '0'}" for t, v in points)
         return f"pwl({text})"
+
+    def sources(self):
+        """Level of every input pin in each cycle."""
+        sources = {"ce": [c.ce for c in self.cycles], "we": [c.we for c in self.cycles]}
+        for i in range(ADDRESS_BITS):
+            sources[f"a{i}"] = [(c.address >> i) & 1 for c in self.cycles]
+        for i in range(BITS):
+            sources[f"d{i}"] = [(c.data >> i) & 1 for c in self.cycles]
+        return sources
+
+    def pin_timing(self):
+        """Control lines that measure, at the macro's pins, how long before the CLK pin's 50% edge
+        each late input settles (setup_ns) and how long after it every other input moves (hold_ns),
+        50% to 50%, and print the largest of each. Needs half, and the pins saved."""
+        # A measure that finds nothing keeps the -1 it starts from, and the run stops with an error.
+        out = []
+        labels = []
+        for k in range(len(self.cycles)):
+            labels.append(f"clk_pin{k}")
+            out.append(f"meas tran clk_pin{k} when v(clk)=$&half rise=1 td={self.rise_ns(k) - 0.3:.3f}n")
+        late, moving = [], []
+        for name, values in self.sources().items():
+            for k in range(1, len(values)):
+                if values[k] == values[k - 1]:
+                    continue
+                edge = "rise" if values[k] else "fall"
+                label = f"pin_{name}_{k}"
+                labels.append(label)
+                out.append(f"meas tran {label} when v({name})=$&half {edge}=1 td={self.rise_ns(k - 1) + 0.1:.3f}n")
+                if self.cycles[k].late:
+                    late.append(f"(clk_pin{k} - {label}) * 1e9")
+                else:
+                    moving.append(f"({label} - clk_pin{k - 1}) * 1e9")
+        out = [f"let {label} = -1" for label in labels] + out
+        out.append("let pin_missing = 0")
+        for label in labels:
+            out += [f"if {label} < 0", "let pin_missing = pin_missing + 1", "end"]
+        out += ["if pin_missing > 0", 'echo "error: $&pin_missing pin crossings not found"', "quit 1", "end"]
+        for figure, terms in (("setup_ns", late), ("hold_ns", moving)):
+            if not terms:
+                continue
+            out.append(f"let {figure} = {terms[0]}")
+            for term in terms[1:]:
+                out += [f"let d = {term}", f"if d > {figure}", f"let {figure} = d", "end"]
+            out.append(f'echo "{figure} = ${"&"}{figure}"')
+        return out
+
+    def pins(self):
+        return ["clk"] + list(self.sources())
 
     def ic_nodes(self):
         """Every node that is set with .ic, with its level (1 = VDD)."""
@@ -189,12 +239,7 @@ class Bench:
         out.append("* inputs through kit buffers, 100 ps source edges")
         out.append(f"vclk clk_source 0 {self._clock()}")
         out.append("xbuffer_clk clk_source 0 0 vdd_bench vdd_bench clk sky130_fd_sc_hd__clkbuf_4")
-        sources = {"ce": [c.ce for c in self.cycles], "we": [c.we for c in self.cycles]}
-        for i in range(ADDRESS_BITS):
-            sources[f"a{i}"] = [(c.address >> i) & 1 for c in self.cycles]
-        for i in range(BITS):
-            sources[f"d{i}"] = [(c.data >> i) & 1 for c in self.cycles]
-        for name, values in sources.items():
+        for name, values in self.sources().items():
             out.append(f"v{name} {name}_source 0 {self._pwl(values)}")
             out.append(f"xbuffer_{name} {name}_source 0 0 vdd_bench vdd_bench {name} sky130_fd_sc_hd__buf_2")
         out.append("")

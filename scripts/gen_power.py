@@ -42,6 +42,18 @@ def main():
         f"meas tran supply_current avg i(vmacro) from={start:.1f}n to={stop:.1f}n",
         "let power_mw = -supply_current * 2 * half * 1e3",
         'echo "power_mw = $&power_mw"',
+    ]
+    # energy of each measured cycle, averaged over the writes and over the reads
+    for kind, first in (("write", WARM_UP), ("read", WARM_UP + 1)):
+        cycles = range(first, WARM_UP + MEASURED, 2)
+        control.append(f"let {kind}_energy_pj = 0")
+        for k in cycles:
+            control += [
+                f"meas tran {kind}_current{k} avg i(vmacro) from={b.rise_ns(k):.1f}n to={b.rise_ns(k + 1):.1f}n",
+                f"let {kind}_energy_pj = {kind}_energy_pj - {kind}_current{k} * 2 * half * {b.period_ns:g}e-9 * 1e12 / {len(cycles)}",
+            ]
+        control.append(f'echo "{kind}_energy_pj = ${"&"}{kind}_energy_pj"')
+    control += [
         'echo "init_errors = $&init_errors"',
         ".endc", ".end",
     ]
