@@ -5,15 +5,17 @@ vbl bl 0 {vdd}
 vwl wl 0 {vdd}
 xcell bl blb wl vdd vss hacsa_cell
 
-* The high bitline is held by the write driver through the column switch, as in a write of 0 in
-* column 0, not by a source: against the cell's pull-down it sags, and the margin is taken there.
-* The driver's low side and the other columns' bitlines are left on their own precharged nodes.
+* The high bitline is held by the write driver through the column switch, as in a write of 0,
+* not by a source: against the cell's pull-down it sags, and the margin is taken there. The
+* driver's low side is left on its own node.
+.include ../circuits/hacsa_write_driver.sp
+.include ../circuits/hacsa_colmux.sp
 vhigh vdd_lines 0 {vdd}
 vlow vss_lines 0 0
-xperiph driven_low blb vdd_lines vdd_lines vdd_lines vdd_lines vdd_lines vdd_lines
+xwrite vss_lines vdd_lines vdd_lines driven_low data_high vdd vss hacsa_write_driver
+xswitch driven_low blb vdd_lines vdd_lines vdd_lines vdd_lines vdd_lines vdd_lines
 + vdd_lines vss_lines vss_lines vss_lines vss_lines vdd_lines vdd_lines vdd_lines
-+ vdd_lines vdd_lines vdd_lines vss_lines vdd_lines sae_low q_open vdd vss hacsa_periph
-vsae sae_low 0 0
++ driven_low data_high vdd vss hacsa_colmux
 
 * .ic has no effect on a DC sweep, so the state is set by .nodeset and checked at the first point.
 * Each point starts from the one before, so the sweep stays on the q-high branch until it vanishes.
