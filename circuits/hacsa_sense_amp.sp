@@ -27,10 +27,14 @@ xlatch_n_dlb1 sense_dlb sense_dl x_dlb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.1
 xlatch_n_dlb2 sense_dlb sense_dl x_dlb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 um a side, scaled with the input pair
 xlatch_n_dlb3 sense_dlb sense_dl x_dlb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 um a side, scaled with the input pair
 xlatch_n_dlb4 sense_dlb sense_dl x_dlb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 um a side, scaled with the input pair
-xlatch_p_dl1 sense_dl sense_dlb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ restores the high side, no offset weight
-xlatch_p_dl2 sense_dl sense_dlb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ restores the high side, no offset weight
-xlatch_p_dlb1 sense_dlb sense_dl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ restores the high side, no offset weight
-xlatch_p_dlb2 sense_dlb sense_dl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ restores the high side, no offset weight
+xlatch_p_dl1 sense_dl sense_dlb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 x 1 um a side, two rows of common centroid; restores the high side, no offset weight
+xlatch_p_dl2 sense_dl sense_dlb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 x 1 um a side, two rows of common centroid; restores the high side, no offset weight
+xlatch_p_dl3 sense_dl sense_dlb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 x 1 um a side, two rows of common centroid; restores the high side, no offset weight
+xlatch_p_dl4 sense_dl sense_dlb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 x 1 um a side, two rows of common centroid; restores the high side, no offset weight
+xlatch_p_dlb1 sense_dlb sense_dl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 x 1 um a side, two rows of common centroid; restores the high side, no offset weight
+xlatch_p_dlb2 sense_dlb sense_dl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 x 1 um a side, two rows of common centroid; restores the high side, no offset weight
+xlatch_p_dlb3 sense_dlb sense_dl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 x 1 um a side, two rows of common centroid; restores the high side, no offset weight
+xlatch_p_dlb4 sense_dlb sense_dl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 x 1 um a side, two rows of common centroid; restores the high side, no offset weight
 
 * precharge while sae is low
 xprecharge_sense_dl sense_dl sae vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ settles its node to VDD in the low phase
@@ -38,18 +42,19 @@ xprecharge_sense_dlb sense_dlb sae vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad
 xprecharge_x_dl x_dl sae vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ settles its node to VDD in the low phase
 xprecharge_x_dlb x_dlb sae vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ settles its node to VDD in the low phase
 * The tail is pulled to VDD as well, so every strobe starts from the same state whatever the last cycle was.
-xprecharge_tail tail sae vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 40 fF of tail to VDD within 0.5 ns of SAE falling
+xprecharge_tail1 tail sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one finger at each end of the core, 1 um in all
+xprecharge_tail2 tail sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one finger at each end of the core, 1 um in all
 
 * output buffers
 * The first inverter switches low, so the dip of the losing output never reaches the latch.
 xbuffer_p_set set sense_dl vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ up by half for about 9 fF of wire on set, same ratio to keep the threshold
 xbuffer_n_set set sense_dl vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ up by half for about 9 fF of wire on set, same ratio to keep the threshold
 xbuffer_p_set_b set_b set vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ shares the diffusion of the set device
-xbuffer_n_set_b set_b set vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls set_b down through about 10 fF of wire
+xbuffer_n_set_b set_b set vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ shares the diffusion of the set device
 xbuffer_p_reset reset sense_dlb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ up by half for about 9 fF of wire on reset, same ratio to keep the threshold
 xbuffer_n_reset reset sense_dlb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ up by half for about 9 fF of wire on reset, same ratio to keep the threshold
 xbuffer_p_reset_b reset_b reset vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ shares the diffusion of the reset device
-xbuffer_n_reset_b reset_b reset vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls reset_b down through about 10 fF of wire
+xbuffer_n_reset_b reset_b reset vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ shares the diffusion of the reset device
 
 * SR latch, stored is set by set_b low and cleared by reset_b low
 xset_p stored set_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ raises stored through about 12 fF of wire

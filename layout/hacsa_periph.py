@@ -1,15 +1,15 @@
 #!/usr/bin/env python3
 """Layout of hacsa_periph, the periphery of one bit, drawn with klayout.db."""
 
+import os
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
 # The array cell is estimated at 2.6 um along the word line and 1.9 um along the bitline,
-# so the block is four cell pitches (10.4 um) wide and the bitline pairs enter on 2.6 um.
+# so the block is four cell pitches wide and the bitline pairs enter on 2.6 um.
 CELL_PITCH_WORDLINE = 2.6
-CELL_PITCH_BITLINE = 1.9
 COLUMNS = 4
 WIDTH = COLUMNS * CELL_PITCH_WORDLINE
 CENTRE = WIDTH / 2
@@ -27,6 +27,8 @@ CONTACT = 0.17
 CONTACT_GATE = 0.055
 END_REGION = 0.29
 INNER_REGION = CONTACT + 2 * CONTACT_GATE
+MIXED_REGION = 0.415
+WIDE_REGION = 0.36
 LICON_PITCH = 0.34
 MCON_PITCH = 0.38
 STUB = 0.26
@@ -40,120 +42,164 @@ TAP_HEIGHT = 0.6
 TAP_GAP = 0.35
 PAD_RAISE = 0.33
 STAGGER = 0.55
+ABUT_GAP = 0.5
+WELL_GAP = 0.7
+BAND_EDGE = 0.45
+DEBUG = os.environ.get("LAYOUT_DEBUG")
 
 
 class Strip:
     """Devices on one diffusion: regions[i] and regions[i + 1] are the ends of gates[i]."""
 
-    def __init__(self, width, length, regions, gates):
+    def __init__(self, width, regions, gates, length=0.15, lvt=False, strap=True, wide=()):
         assert len(regions) == len(gates) + 1
-        self.width, self.length, self.regions, self.gates = width, length, regions, gates
+        self.width, self.regions, self.gates, self.strap = width, regions, gates, strap
+        self.wide = wide
+        self.lengths = list(length) if isinstance(length, (list, tuple)) else [length] * len(gates)
+        self.lvt = list(lvt) if isinstance(lvt, (list, tuple)) else [lvt] * len(gates)
+
+    def inner(self, index):
+        if index in self.wide:
+            return WIDE_REGION
+        return MIXED_REGION if self.lvt[index] != self.lvt[index + 1] else INNER_REGION
 
     @property
     def span(self):
-        return 2 * END_REGION + (len(self.regions) - 2) * INNER_REGION + len(self.gates) * self.length
+        return 2 * END_REGION + sum(self.lengths) + sum(self.inner(k) for k in range(len(self.gates) - 1))
 
     def gate_x(self, x, index):
-        return x + END_REGION + index * (self.length + INNER_REGION)
+        return x + END_REGION + sum(self.lengths[:index]) + sum(self.inner(k) for k in range(index))
 
     def region_centre(self, x, index):
         if index == 0:
             return x + END_REGION - CONTACT_GATE - CONTACT / 2
-        return self.gate_x(x, index - 1) + self.length + CONTACT_GATE + CONTACT / 2
+        return self.gate_x(x, index - 1) + self.lengths[index - 1] + CONTACT_GATE + CONTACT / 2
 
-    @property
-    def staggered(self):
-        return self.length + INNER_REGION < 0.5
+    def tight(self, index):
+        """A gate whose pad would come too close to a neighbour's at the same height."""
+        pitches = []
+        if index > 0:
+            pitches.append(self.lengths[index - 1] / 2 + self.inner(index - 1) + self.lengths[index] / 2)
+        if index + 1 < len(self.gates):
+            pitches.append(self.lengths[index] / 2 + self.inner(index) + self.lengths[index + 1] / 2)
+        return any(pitch < 0.5 for pitch in pitches)
 
 
 class Row:
-    def __init__(self, name, kind, strips):
-        self.name, self.kind, self.strips = name, kind, strips
+    def __init__(self, name, kind, strips, flipped=False, gaps=None):
+        self.name, self.kind, self.strips, self.flipped = name, kind, strips, flipped
+        self.gaps = gaps or [STRIP_GAP] * (len(strips) - 1)
         self.height = max(strip.width for strip in strips)
 
     @property
     def well_net(self):
         return "vdd" if self.kind == "p" else "vss"
 
+    @property
+    def span(self):
+        return sum(strip.span for strip in self.strips) + sum(self.gaps)
 
-def device(width, length, drain, gate, source):
-    return Strip(width, length, [source, drain], [gate])
+    @property
+    def staggered(self):
+        return any(strip.tight(k) for strip in self.strips for k in range(len(strip.gates)))
 
 
-# placement, top to bottom
+def device(width, drain, gate, source, length=0.15):
+    return Strip(width, [source, drain], [gate], length)
+
+
+def dummy(width, net, length=0.15):
+    return Strip(width, [net, net], [net], length)
+
+
+# Stacked common-centroid core: on each side the input pair's two fingers hold the latch nfets'
+# two fingers between them (tail, x, sense, x, tail), so both pairs read A A B B in the upper row
+# and B B A A in the lower row, with a tail dummy at each end. Swapping dl and dlb gives the
+# mirror image, so the core is a mirror image of itself about the centre line.
+def core_strip(a, b):
+    x_a, x_b, sense_a, sense_b = f"x_{a}", f"x_{b}", f"sense_{a}", f"sense_{b}"
+    regions = ["tail", "tail", x_a, sense_a, x_a, "tail", x_b, sense_b, x_b, "tail", "tail"]
+    gates = ["tail", a, sense_b, sense_b, a, b, sense_a, sense_a, b, "tail"]
+    lengths = [0.3, 0.3, 0.15, 0.15, 0.3, 0.3, 0.15, 0.15, 0.3, 0.3]
+    lvt = [False, False, True, True, False, False, True, True, False, False]
+    return Strip(4, regions, gates, lengths, lvt)
+
+
+# The latch pfets read A A B B over B B A A in the same way, with vdd dummies at the ends.
+def latch_p_strip(a, b):
+    sense_a, sense_b = f"sense_{a}", f"sense_{b}"
+    return Strip(1, ["vdd", "vdd", sense_a, "vdd", sense_b, "vdd", "vdd"],
+                 ["vdd", sense_b, sense_b, sense_a, sense_a, "vdd"], wide=(2,))
+
+
+def tail_switch(left):
+    regions = ["vss", "tail"] if left else ["tail", "vss"]
+    return Strip(2, regions, ["sae"])
+
+
+def tail_precharge(left):
+    regions = ["vdd", "tail"] if left else ["tail", "vdd"]
+    return Strip(0.5, regions, ["sae"])
+
+
+# placement, top to bottom; a flipped row has its gate pads below its diffusion
 ROWS = [
     Row("bitline_precharge", "p", [
-        Strip(1, 0.15, ["vdd", f"bl{c}", f"blb{c}", "vdd"], ["pchb"] * 3) for c in range(COLUMNS)]),
+        Strip(1, ["vdd", f"bl{c}", f"blb{c}", "vdd"], ["pchb"] * 3) for c in range(COLUMNS)], flipped=True),
+    # The switch strips keep their sources and drains on li1, with met1 only where a track
+    # lands, so that the data lines see little of the bitlines' wiring.
     Row("switch_p", "p", [
-        Strip(3, 0.15, ["bl0", "dl", "bl1"], ["cs0b", "cs1b"]),
-        Strip(3, 0.15, ["blb0", "dlb", "blb1"], ["cs0b", "cs1b"]),
-        Strip(3, 0.15, ["bl2", "dl", "bl3"], ["cs2b", "cs3b"]),
-        Strip(3, 0.15, ["blb2", "dlb", "blb3"], ["cs2b", "cs3b"])]),
+        Strip(3, ["bl0", "dl", "bl1"], ["cs0b", "cs1b"], strap=False),
+        Strip(3, ["blb0", "dlb", "blb1"], ["cs0b", "cs1b"], strap=False),
+        Strip(3, ["bl2", "dl", "bl3"], ["cs2b", "cs3b"], strap=False),
+        Strip(3, ["blb2", "dlb", "blb3"], ["cs2b", "cs3b"], strap=False)]),
     Row("switch_n", "n", [
-        Strip(2, 0.15, ["bl0", "dl", "bl1"], ["cs0", "cs1"]),
-        Strip(2, 0.15, ["blb0", "dlb", "blb1"], ["cs0", "cs1"]),
-        Strip(2, 0.15, ["bl2", "dl", "bl3"], ["cs2", "cs3"]),
-        Strip(2, 0.15, ["blb2", "dlb", "blb3"], ["cs2", "cs3"])]),
+        Strip(2, ["bl0", "dl", "bl1"], ["cs0", "cs1"], strap=False),
+        Strip(2, ["blb0", "dlb", "blb1"], ["cs0", "cs1"], strap=False),
+        Strip(2, ["bl2", "dl", "bl3"], ["cs2", "cs3"], strap=False),
+        Strip(2, ["blb2", "dlb", "blb3"], ["cs2", "cs3"], strap=False)]),
     # A shorted dummy balances each lone device, so that both data lines see the same row.
     Row("data_precharge_write_p", "p", [
-        device(0.84, 0.15, "wenb", "wen", "vdd"),
-        Strip(2, 0.15, ["dl", "dl_up", "vdd"], ["wenb", "db"]),
-        Strip(1.5, 0.15, ["vdd", "dl", "dlb", "vdd"], ["dpchb"] * 3),
-        Strip(2, 0.15, ["vdd", "dlb_up", "dlb"], ["d", "wenb"]),
-        device(0.84, 0.15, "vdd", "vdd", "vdd")]),
+        device(0.84, "wenb", "wen", "vdd"),
+        Strip(2, ["dl", "dl_up", "vdd"], ["wenb", "db"]),
+        Strip(1.5, ["vdd", "dl", "dlb", "vdd"], ["dpchb"] * 3),
+        Strip(2, ["vdd", "dlb_up", "dlb"], ["d", "wenb"]),
+        dummy(0.84, "vdd")], flipped=True),
     Row("write_n", "n", [
-        device(0.42, 0.15, "wenb", "wen", "vss"),
-        Strip(6, 0.15, ["dl", "dl_down", "vss"], ["wen", "db"]),
-        Strip(2, 0.15, ["vss", "tail", "vss", "tail", "vss"], ["sae"] * 4),
-        Strip(6, 0.15, ["vss", "dlb_down", "dlb"], ["d", "wen"]),
-        device(0.42, 0.15, "vss", "vss", "vss")]),
-    # The input pair is a cross-coupled quad: fingers A A B B over B B A A, each row with a
-    # dummy tied to the tail at both ends. That is common-centroid and, with dl and dlb
-    # exchanged, a mirror image of itself about the block's centre line.
-    Row("input_pair_upper", "n", [
-        Strip(4, 0.3, ["tail", "tail", "x_dl", "tail", "x_dlb", "tail", "tail"], ["tail", "dl", "dl", "dlb", "dlb", "tail"])]),
-    Row("input_pair_lower", "n", [
-        Strip(4, 0.3, ["tail", "tail", "x_dlb", "tail", "x_dl", "tail", "tail"], ["tail", "dlb", "dlb", "dl", "dl", "tail"])]),
-    Row("latch_n", "nlvt", [
-        device(4, 0.15, "vss", "vss", "vss"),
-        Strip(4, 0.15, ["x_dl", "sense_dl", "x_dl"], ["sense_dlb"] * 2),
-        Strip(4, 0.15, ["x_dlb", "sense_dlb", "x_dlb"], ["sense_dl"] * 2),
-        Strip(4, 0.15, ["x_dl", "sense_dl", "x_dl"], ["sense_dlb"] * 2),
-        Strip(4, 0.15, ["x_dlb", "sense_dlb", "x_dlb"], ["sense_dl"] * 2),
-        device(4, 0.15, "vss", "vss", "vss")]),
-    Row("latch_p", "p", [
-        Strip(1, 0.15, ["x_dl", "vdd", "sense_dl"], ["sae", "sae"]),
-        Strip(2, 0.15, ["vdd", "sense_dl", "vdd"], ["sense_dlb", "sense_dlb"]),
-        device(1, 0.15, "tail", "sae", "vdd"),
-        Strip(2, 0.15, ["vdd", "sense_dlb", "vdd"], ["sense_dl", "sense_dl"]),
-        Strip(1, 0.15, ["sense_dlb", "vdd", "x_dlb"], ["sae", "sae"])]),
+        device(0.42, "wenb", "wen", "vss"),
+        Strip(3, ["dl", "dl_down", "vss", "dl_down", "dl"], ["wen", "db", "db", "wen"]),
+        Strip(3, ["dlb", "dlb_down", "vss", "dlb_down", "dlb"], ["wen", "d", "d", "wen"]),
+        dummy(0.42, "vss")]),
+    Row("sense_p_upper", "p", [
+        Strip(1, ["x_dl", "vdd", "sense_dl"], ["sae", "sae"]),
+        latch_p_strip("dlb", "dl"),
+        Strip(1, ["sense_dlb", "vdd", "x_dlb"], ["sae", "sae"])]),
+    Row("sense_p_lower", "p", [tail_precharge(True), latch_p_strip("dl", "dlb"), tail_precharge(False)],
+        flipped=True),
+    # The tail's switches sit at both ends of the core rows, beside its precharge above them.
+    Row("core_upper", "n", [tail_switch(True), core_strip("dl", "dlb"), tail_switch(False)]),
+    Row("core_lower", "n", [tail_switch(True), core_strip("dlb", "dl"), tail_switch(False)], flipped=True),
     Row("output_p", "p", [
-        device(3, 0.15, "vdd", "vdd", "vdd"),
-        Strip(2.5, 0.15, ["vdd", "stored", "vdd", "set_b"], ["set_b", "stored_b", "set"]),
-        Strip(1.26, 0.15, ["vdd", "set"], ["sense_dl"]),
-        Strip(1.26, 0.15, ["reset", "vdd"], ["sense_dlb"]),
-        Strip(2.5, 0.15, ["reset_b", "vdd", "stored_b", "vdd"], ["reset", "stored", "reset_b"]),
+        dummy(3, "vdd"),
+        Strip(2.5, ["vdd", "stored", "vdd", "set_b"], ["set_b", "stored_b", "set"]),
+        Strip(1.26, ["vdd", "set"], ["sense_dl"]),
+        Strip(1.26, ["reset", "vdd"], ["sense_dlb"]),
+        Strip(2.5, ["reset_b", "vdd", "stored_b", "vdd"], ["reset", "stored", "reset_b"]),
         # q on the inner side, so the sense lane over this end passes a supply, as over the dummy
-        Strip(3, 0.15, ["q", "vdd"], ["stored_b"])]),
+        Strip(3, ["q", "vdd"], ["stored_b"])], flipped=True),
     Row("output_n", "n", [
-        device(3, 0.15, "vss", "vss", "vss"),
-        Strip(3, 0.15, ["stored", "set_mid", "vss"], ["stored_b", "set_b"]),
-        Strip(3, 0.15, ["vss", "set"], ["sense_dl"]),
-        Strip(2, 0.15, ["set_b", "vss", "reset_b"], ["set", "reset"]),
-        Strip(3, 0.15, ["reset", "vss"], ["sense_dlb"]),
-        Strip(3, 0.15, ["vss", "reset_mid", "stored_b"], ["reset_b", "stored"]),
-        Strip(3, 0.15, ["q", "vss"], ["stored_b"])]),
+        dummy(3, "vss"),
+        Strip(3, ["vss", "set_mid", "stored"], ["set_b", "stored_b"]),
+        Strip(3, ["set_b", "vss", "set"], ["set", "sense_dl"]),
+        Strip(3, ["reset", "vss", "reset_b"], ["sense_dlb", "reset"]),
+        Strip(3, ["stored_b", "reset_mid", "vss"], ["stored", "reset_b"]),
+        Strip(3, ["q", "vss"], ["stored_b"])], gaps=[0.27] * 5),
 ]
 
 PORTS = ("bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 cs0 cs1 cs2 cs3 cs0b cs1b cs2b cs3b "
          "pchb dpchb wen d db sae q vdd vss").split()
 BITLINES = {f"{side}{c}": (c * CELL_PITCH_WORDLINE + (0.65 if side == "bl" else 1.95)) for c in range(COLUMNS)
             for side in ("bl", "blb")}
-
-# Sources and drains of strips 2 um and wider are strapped in met1 over their lower half only,
-# and li1 carries the upper half. This took the amplifier's inner nodes from 27 to 28 fF of wire
-# to 21 to 25 fF; the li1 resistance it adds is not extracted.
-HALF_STRAP_WIDTH = 2
 
 # Mirror partners about the centre line. Every other net is its own mirror image.
 PAIRS = [("dl", "dlb"), ("x_dl", "x_dlb"), ("sense_dl", "sense_dlb"), ("set", "reset"), ("set_b", "reset_b"),
@@ -162,35 +208,16 @@ PAIRS += [(f"bl{c}", f"blb{COLUMNS - 1 - c}") for c in range(COLUMNS)]
 PAIRS += [(f"cs{c}{suffix}", f"cs{COLUMNS - 1 - c}{suffix}") for c in range(COLUMNS // 2) for suffix in ("", "b")]
 MIRROR = {net: other for one, other in PAIRS for net, other in ((one, other), (other, one))}
 
-# The amplifier's pairs reach both halves. Each net of such a pair has a half-track on each side
-# and a lane on each side, and its two lanes are joined by a bridge track at the far end of one
-# band. The two bridges of a pair sit on adjacent levels with empty levels around them, so each
-# sees the other and nothing else. The data lines are split from the input pair down only,
-# because the bitline lanes leave no room for their second lanes higher up, and above it they
-# keep to the lane on their own side.
-BRIDGES = {"dl": ("gate", 6), "x_dl": ("drain", 6), "sense_dl": ("drain", 7)}
-BRIDGES |= {MIRROR[net]: band for net, band in BRIDGES.items()}
-SPLIT_FROM_ROW = {"dl": 5, "dlb": 5}
-HOME = {net: "left" if net < MIRROR[net] else "right" for net in BRIDGES}
-
-# The column selects switch just before the strobe, so dl and dlb must couple alike to the select
-# of whichever column is read. Their home lanes go outside the switch strips, where they pass
-# over no select stub, because the geometric mirror pairs column 0 with column 3.
-FIXED_LANES = {("dl", "left"): 2}
+# The data lines' lanes sit between the two bitline lanes of an outer column, so each couples
+# alike to BL and BLB of that column.
+FIXED_LANES = {"dl": 2}
 
 # Shared nets that get a lane on each side rather than one on the centre line.
 DOUBLED = ["vdd", "vss", "sae", "wenb"]
-FLIP = {"left": "right", "right": "left"}
 
 
-def mirror(key):
-    net, part = key
-    return MIRROR.get(net, net), FLIP.get(part, part)
-
-
-def side(x):
-    assert abs(x - CENTRE) > 1e-6
-    return "left" if x < CENTRE else "right"
+def mirror_key(key):
+    return MIRROR.get(key, key)
 
 
 class Drawing:
@@ -219,12 +246,14 @@ def spread(low, high, pitch, size):
 
 
 class Block:
+    """Draws the devices and remembers where each terminal must reach its track."""
+
     def __init__(self, drawing):
         self.draw = drawing
-        self.stubs = []      # (band, net, x, y_from): met1 from a device end to its track
+        self.regions = []    # (row index, net, x, li1 low, li1 high, met1 low or None, met1 high)
+        self.pads = []       # (row index, net, x, pad y, flipped)
 
-    # devices
-    def strip(self, strip, x, bottom, row, index):
+    def strip(self, strip, x, bottom, index, flipped):
         draw, top = self.draw, bottom + strip.width
         draw.box("diff", x, bottom, x + strip.span, top)
 
@@ -235,68 +264,113 @@ class Block:
                 draw.square("licon", centre, y, CONTACT)
             li_low, li_high = licons[0] - CONTACT / 2 - 0.1, licons[-1] + CONTACT / 2 + 0.1
             draw.box("li1", centre - CONTACT / 2, li_low, centre + CONTACT / 2, li_high)
-            mcons = spread(li_low, li_high, MCON_PITCH, CONTACT)
-            if strip.width >= HALF_STRAP_WIDTH:
-                mcons = mcons[:(len(mcons) + 1) // 2]
-            for y in mcons:
-                draw.square("mcon", centre, y, CONTACT)
-            self.stubs.append((("drain", index), net, centre, mcons[-1] + CONTACT / 2 + 0.06))
+            if strip.strap:
+                mcons = spread(li_low, li_high, MCON_PITCH, CONTACT)
+                for y in mcons:
+                    draw.square("mcon", centre, y, CONTACT)
+                self.regions.append((index, net, centre, li_low, li_high,
+                                     mcons[0] - CONTACT / 2 - 0.06, mcons[-1] + CONTACT / 2 + 0.06))
+            else:
+                self.regions.append((index, net, centre, li_low, li_high, None, None))
 
-        # Pads of a strip right of the centre line are staggered from its right end, so that
-        # every pad has the height of its mirror image.
-        flipped = x + strip.span / 2 > CENTRE + 1e-6
-        pad_tops = []
+        # Pads of a strip right of the centre line, and of a gate right of it in a strip that
+        # spans it, count from the strip's right end, so that every pad has the height of its
+        # mirror image.
+        spans_centre = x < CENTRE < x + strip.span
+        count = len(strip.gates)
+        pad_ends = []
         for number, net in enumerate(strip.gates):
             left = strip.gate_x(x, number)
-            centre = left + strip.length / 2
-            licon_low = top + PAD_RAISE + (STAGGER if strip.staggered and (len(strip.gates) - 1 - number if flipped else number) % 2 else 0)
-            licon_high = licon_low + CONTACT
-            pad_half = max(CONTACT / 2 + 0.05, strip.length / 2)
-            draw.box("poly", left, bottom - 0.13, left + strip.length, licon_high + 0.08)
+            length = strip.lengths[number]
+            centre = left + length / 2
+            right = centre > CENTRE + 1e-6 if spans_centre else x > CENTRE
+            order = count - 1 - number if right else number
+            raise_by = STAGGER if strip.tight(number) and order % 2 else 0
+            pad_half = max(CONTACT / 2 + 0.05, length / 2)
+            if flipped:
+                licon_high = bottom - PAD_RAISE - raise_by
+                licon_low = licon_high - CONTACT
+                draw.box("poly", left, licon_low - 0.08, left + length, top + 0.13)
+            else:
+                licon_low = top + PAD_RAISE + raise_by
+                licon_high = licon_low + CONTACT
+                draw.box("poly", left, bottom - 0.13, left + length, licon_high + 0.08)
             draw.box("poly", centre - pad_half, licon_low - 0.08, centre + pad_half, licon_high + 0.08)
             draw.square("licon", centre, licon_low + CONTACT / 2, CONTACT)
             draw.box("li1", centre - CONTACT / 2, licon_low - 0.1, centre + CONTACT / 2, licon_high + 0.1)
             draw.square("mcon", centre, licon_low + CONTACT / 2, CONTACT)
-            self.stubs.append((("gate", index), net, centre, licon_low - 0.06))
-            pad_tops.append(licon_high)
+            self.pads.append((index, net, centre, licon_low + CONTACT / 2, flipped))
+            pad_ends.append(licon_low if flipped else licon_high)
+            if strip.lvt[number]:
+                draw.box("lvtn", left - 0.18, bottom - 0.25, left + length + 0.18, top + 0.25)
 
-        first = strip.gate_x(x, 0) + strip.length / 2 - CONTACT / 2 - 0.1
-        last = strip.gate_x(x, len(strip.gates) - 1) + strip.length / 2 + CONTACT / 2 + 0.1
-        draw.box("npc", first, top + 0.13, last, max(pad_tops) + 0.1)
+        first = strip.gate_x(x, 0) + strip.lengths[0] / 2 - CONTACT / 2 - 0.1
+        last = strip.gate_x(x, count - 1) + strip.lengths[-1] / 2 + CONTACT / 2 + 0.1
+        if flipped:
+            draw.box("npc", first, bottom - 0.13, last, min(pad_ends) - 0.1)
+        else:
+            draw.box("npc", first, top + 0.13, last, max(pad_ends) + 0.1)
 
-    def tap(self, x, bottom, row, index):
+    def tap(self, x, bottom, top, row, index):
         draw = self.draw
-        draw.box("tap", x, bottom, x + TAP, bottom + TAP_HEIGHT)
-        centre, middle = x + TAP / 2, bottom + TAP_HEIGHT / 2
+        low = top - TAP_HEIGHT if not row.flipped else bottom
+        draw.box("tap", x, low, x + TAP, low + TAP_HEIGHT)
+        centre, middle = x + TAP / 2, low + TAP_HEIGHT / 2
         draw.square("licon", centre, middle, CONTACT)
         draw.box("li1", centre - CONTACT / 2, middle - CONTACT / 2 - 0.1, centre + CONTACT / 2, middle + CONTACT / 2 + 0.1)
         draw.square("mcon", centre, middle, CONTACT)
-        self.stubs.append((("drain", index), row.well_net, centre, middle + CONTACT / 2 + 0.06))
+        self.regions.append((index, row.well_net, centre, middle - 0.185, middle + 0.185,
+                             middle - CONTACT / 2 - 0.06, middle + CONTACT / 2 + 0.06))
+        return low
 
     def row(self, row, bottom, index):
-        """Strips centred across the block with a well tap at each end."""
+        """Strips centred across the block with a well tap at each end, taps on the pad side."""
         draw = self.draw
-        span = sum(strip.span for strip in row.strips) + STRIP_GAP * (len(row.strips) - 1)
-        x = (WIDTH - span) / 2
+        x = CENTRE - row.span / 2
         start = x
-        for strip in row.strips:
-            self.strip(strip, x, bottom, row, index)
-            x += strip.span + STRIP_GAP
-        end = x - STRIP_GAP
+        for number, strip in enumerate(row.strips):
+            # strips narrower than the row line up on its pad side
+            strip_bottom = bottom if row.flipped else bottom + row.height - strip.width
+            self.strip(strip, x, strip_bottom, index, row.flipped)
+            x += strip.span + (row.gaps[number] if number < len(row.gaps) else 0)
+        end = start + row.span
+        top = bottom + row.height
         left_tap, right_tap = start - TAP_GAP - TAP, end + TAP_GAP
-        self.tap(left_tap, bottom, row, index)
-        self.tap(right_tap, bottom, row, index)
+        tap_low = self.tap(left_tap, bottom, top, row, index)
+        self.tap(right_tap, bottom, top, row, index)
 
         device_implant, tap_implant = ("nsdm", "psdm") if row.kind != "p" else ("psdm", "nsdm")
-        top = bottom + row.height
         draw.box(device_implant, start - TAP_GAP / 2, bottom - 0.2, end + TAP_GAP / 2, top + 0.2)
-        for tap_x, inner in ((left_tap, start - TAP_GAP / 2), (right_tap + TAP, end + TAP_GAP / 2)):
-            draw.box(tap_implant, tap_x - 0.2 if tap_x < start else tap_x + 0.2, bottom - 0.2, inner,
-                     bottom + TAP_HEIGHT + 0.2)
-        if row.kind == "nlvt":
-            draw.box("lvtn", start - 0.1, bottom - 0.25, end + 0.1, top + 0.25)
+        for tap_x, inner in ((left_tap - 0.2, start - TAP_GAP / 2), (right_tap + TAP + 0.2, end + TAP_GAP / 2)):
+            draw.box(tap_implant, tap_x, tap_low - 0.2, inner, tap_low + TAP_HEIGHT + 0.2)
         if row.kind == "p":
-            draw.box("nwell", left_tap - 0.4, bottom - 0.5, right_tap + TAP + 0.4, top + 0.5)
+            draw.box("nwell", left_tap - 0.2, bottom - 0.2, right_tap + TAP + 0.2, top + 0.2)
+
+
+def scratch_block():
+    """Every terminal's x, from a drawing at y = 0; positions across the block do not depend on height."""
+    scratch_layout = db.Layout()
+    block = Block(Drawing(scratch_layout, scratch_layout.create_cell("scratch")))
+    for index, row in enumerate(ROWS):
+        block.row(row, 0.0, index)
+    return block
+
+
+def bands():
+    """Gate bands in order: each is a list of (row index, side of the row it lies on)."""
+    found, index = [], 0
+    while index < len(ROWS):
+        row = ROWS[index]
+        if row.flipped:
+            members = [(index, "below")]
+            if index + 1 < len(ROWS) and not ROWS[index + 1].flipped:
+                members.append((index + 1, "above"))
+                index += 1
+            found.append(members)
+        else:
+            found.append([(index, "above")])
+        index += 1
+    return found
 
 
 def build():
@@ -305,171 +379,289 @@ def build():
     cell = layout.create_cell("hacsa_periph")
     draw = Drawing(layout, cell)
 
-    # Device positions across the block do not depend on height, so a first pass at y = 0
-    # gives every stub's x for the lanes and the track packing.
-    scratch_layout = db.Layout()
-    scratch = Block(Drawing(scratch_layout, scratch_layout.create_cell("scratch")))
-    for index, row in enumerate(ROWS):
-        scratch.row(row, 0.0, index)
-    bands = [(kind, index) for index in range(len(ROWS)) for kind in ("gate", "drain")]
+    scratch = scratch_block()
+    gate_bands = bands()
+    band_of_row = {row: number for number, members in enumerate(gate_bands) for row, _ in members}
 
-    # tracks by band and key, a key being a net and its part
+    # keys: ("zone", row) for the tracks over a row's devices, ("band", number) for a gate band
     stub_xs = {}
-    for band, net, x, _ in scratch.stubs:
-        stub_xs.setdefault((band, track_key(net, x, band)), []).append(x)
-    for net, band in BRIDGES.items():
-        stub_xs[(band, (net, "bridge"))] = []
+    tiers = {}
+    pad_sides = {}
+    for index, net, x, *_ in scratch.regions:
+        stub_xs.setdefault((("zone", index), net), []).append(x)
+    for index, net, x, _, _ in scratch.pads:
+        band = ("band", band_of_row[index])
+        stub_xs.setdefault((band, net), []).append(x)
+        # in a shared band the upper row's nets take the upper levels, so no stubs cross
+        members = gate_bands[band_of_row[index]]
+        from_above = members[0][0] == index and members[0][1] == "below"
+        pad_sides.setdefault(band, []).append((net, x, from_above))
+        where = 2 if len(members) == 2 and members[0][0] == index else 0
+        previous = tiers.get((band, net))
+        tiers[(band, net)] = where if previous in (None, where) else 1
+    order = []
+    for number, members in enumerate(gate_bands):
+        first_row = members[0][0]
+        if members[0][1] == "above":
+            order.append(("band", number))
+            order.append(("zone", first_row))
+        else:
+            order.append(("zone", first_row))
+            order.append(("band", number))
+            if len(members) == 2:
+                order.append(("zone", members[1][0]))
 
-    lanes = assign_lanes(stub_xs, bands)
+    lanes = assign_lanes(stub_xs, order)
     segments = {}
-    for (band, key), xs in stub_xs.items():
-        net, part = key
-        if part == "bridge":
-            xs = lanes[(net, "left")] + lanes[(net, "right")]
-        segments[(band, key)] = xs + lanes.get(key, [])
-    segments = {(band, key): xs + [WIDTH - x for x in segments.get((band, mirror(key)), [])]
-                for (band, key), xs in segments.items()}
+    for (band, net), xs in stub_xs.items():
+        segments[(band, net)] = xs + lanes.get(net, []) if lane_reaches(lanes, net, band, stub_xs, order) else list(xs)
+    segments = {(band, net): xs + [WIDTH - x for x in segments.get((band, mirror_key(net)), [])]
+                for (band, net), xs in segments.items()}
 
-    levels, counts = pack(segments, bands)
+    levels, counts = pack(segments, tiers, order)
+    separate_stubs(levels, counts, pad_sides)
 
-    # bands and rows, top down
+    # vertical placement, top down
     block = Block(draw)
-    band_tracks, y = {}, 0.0
-    for index, row in enumerate(ROWS):
-        band = ("gate", index)
-        count = counts[band]
-        for (other, key), level in levels.items():
-            if other == band:
-                band_tracks[(band, key)] = y - 0.3 - (count - 1 - level) * TRACK_PITCH
-        y -= 0.3 + (count - 1) * TRACK_PITCH + 0.3
-        bottom = y - pad_clearance(row) - row.height
-        block.row(row, bottom, index)
-        y = bottom - 0.45
-        band = ("drain", index)
-        count = counts[band]
-        for (other, key), level in levels.items():
-            if other == band:
-                band_tracks[(band, key)] = y - level * TRACK_PITCH
-        y -= count * TRACK_PITCH
-    top_edge = 0.0
+    tracks, y = {}, 0.0
+    previous = None
+    for place in order:
+        kind, number = place
+        count = counts.get(place, 0)
+        if kind == "band":
+            members = gate_bands[number]
+            above_row = members[0][0] if members[0][1] == "below" else None
+            top_clear = pad_clearance(ROWS[above_row]) + 0.3 if above_row is not None else BAND_EDGE
+            if previous is None:
+                top_clear = 0.3
+            first = y - top_clear
+            for (other, net), level in levels.items():
+                if other == place:
+                    tracks[(place, net)] = first - level * TRACK_PITCH
+            below_row = next((row for row, side in members if side == "above"), None)
+            bottom_clear = pad_clearance(ROWS[below_row]) + 0.3 if below_row is not None else BAND_EDGE
+            y = first - max(count - 1, 0) * TRACK_PITCH - bottom_clear
+            if DEBUG:
+                print(f"band {number:2d} {first:8.2f} {y:8.2f} tracks {count}")
+        else:
+            row = ROWS[number]
+            if previous is not None and previous[0] == "zone":
+                above = ROWS[previous[1]]
+                y -= ABUT_GAP if above.kind == row.kind or {above.kind, row.kind} == {"n", "nlvt"} else WELL_GAP
+            # tracks over the row, from its pad side inwards, and past its far edge if they must
+            needed = count * TRACK_PITCH
+            spill = max(0.0, needed - row.height)
+            if row.flipped:
+                top = y - spill
+                bottom = top - row.height
+                first = bottom + 0.21
+                for (other, net), level in levels.items():
+                    if other == place:
+                        tracks[(place, net)] = first + level * TRACK_PITCH
+                y = bottom
+            else:
+                top = y
+                bottom = top - row.height
+                first = top - 0.21
+                for (other, net), level in levels.items():
+                    if other == place:
+                        tracks[(place, net)] = first - level * TRACK_PITCH
+                y = bottom - spill
+            block.row(row, bottom, number)
+            if previous is not None and previous[0] == "zone" and ROWS[previous[1]].kind == row.kind:
+                above = ROWS[previous[1]]
+                half = min(above.span, row.span) / 2 + TAP_GAP / 2
+                implant = "psdm" if row.kind == "p" else "nsdm"
+                draw.box(implant, CENTRE - half, bottom + row.height, CENTRE + half, above_bottom)
+                if row.kind == "p":
+                    draw.box("nwell", CENTRE - half, bottom + row.height, CENTRE + half, above_bottom)
+            above_bottom = bottom
+            if DEBUG:
+                print(f"{row.name:24s} {bottom:8.2f} {bottom + row.height:8.2f} tracks {count}")
+        previous = place
 
-    # stubs to tracks
-    for band, net, x, start in block.stubs:
-        track = band_tracks[(band, track_key(net, x, band))]
-        reach = track + (0.075 + 0.085 if band[0] == "gate" else -0.075 - 0.085)
-        draw.box("met1", x - STUB / 2, start, x + STUB / 2, reach)
+    # terminals to tracks; a terminal close to another's via on the same track shares it
+    vias = {}
+
+    def via(x, track):
+        near = [other for other in vias.get(track, []) if abs(other - x) < 0.32]
+        if near:
+            draw.box("met1", min(x, near[0]) - STUB / 2, track - 0.16, max(x, near[0]) + STUB / 2, track + 0.16)
+            return
+        vias.setdefault(track, []).append(x)
         draw.square("via", x, track, 0.15)
 
-    # lanes between bands
+    for index, net, x, li_low, li_high, strap_low, strap_high in block.regions:
+        track = tracks[(("zone", index), net)]
+        if strap_low is None:
+            # a landing only: mcon on the li1 strap under the via
+            if not li_low + 0.085 <= track <= li_high - 0.085:
+                draw.box("li1", x - CONTACT / 2, min(li_low, track - 0.185), x + CONTACT / 2, max(li_high, track + 0.185))
+            draw.square("mcon", x, track, CONTACT)
+            draw.box("met1", x - STUB / 2, track - 0.17, x + STUB / 2, track + 0.17)
+        else:
+            draw.box("met1", x - STUB / 2, min(strap_low, track - 0.16), x + STUB / 2, max(strap_high, track + 0.16))
+        via(x, track)
+    for index, net, x, pad_y, flipped in block.pads:
+        track = tracks[(("band", band_of_row[index]), net)]
+        if flipped:
+            draw.box("met1", x - STUB / 2, pad_y + CONTACT / 2 + 0.06, x + STUB / 2, track - 0.16)
+        else:
+            draw.box("met1", x - STUB / 2, pad_y - CONTACT / 2 - 0.06, x + STUB / 2, track + 0.16)
+        via(x, track)
+
+    # lanes between places
     extents = {}
-    for (band, key), track in band_tracks.items():
-        net, part = key
-        for owner in ([(net, "left"), (net, "right")] if part == "bridge" else [key]):
-            extents.setdefault(owner, []).append(track)
-    for key, xs in lanes.items():
-        # A split lane runs past both bridges of its pair, so that it crosses its partner's
-        # bridge just as the partner's lane crosses its own.
-        reach = list(extents[key])
-        if key[1] in FLIP:
-            reach += [track for (band, other), track in band_tracks.items()
-                      if other[1] == "bridge" and other[0] in (key[0], MIRROR[key[0]])]
-        high, low = max(reach), min(reach)
+    for (place, net), track in tracks.items():
+        if net in lanes and lane_reaches(lanes, net, place, stub_xs, order):
+            extents.setdefault(net, []).append(track)
+    top_edge = 0.0
+    for net, xs in lanes.items():
+        high, low = max(extents[net]), min(extents[net])
         for x in xs:
-            draw.box("met3", x - LANE / 2, low - 0.2, x + LANE / 2, top_edge if key[0] in BITLINES else high + 0.2)
-            for track in extents[key]:
+            draw.box("met3", x - LANE / 2, low - 0.2, x + LANE / 2, top_edge if net in BITLINES else high + 0.2)
+            for track in extents[net]:
                 draw.square("via2", x, track, 0.2)
 
     # tracks
-    for (band, key), xs in segments.items():
-        track = band_tracks[(band, key)]
+    for (place, net), xs in segments.items():
+        track = tracks[(place, net)]
         draw.box("met2", min(xs) - 0.2, track - TRACK / 2, max(xs) + 0.2, track + TRACK / 2)
 
     # ports
     for net in PORTS:
-        key = (net, "")
-        if key in lanes:
-            high, low = max(extents[key]), min(extents[key])
+        if net in lanes:
+            high, low = max(extents[net]), min(extents[net])
             where = top_edge - 0.3 if net in BITLINES else (high + low) / 2
-            draw.label("met3", net, lanes[key][0], where, LANE / 2, 0.15)
+            draw.label("met3", net, lanes[net][0], where, LANE / 2, 0.15)
         else:
-            band = next(band for band in bands if (band, key) in segments)
-            xs = segments[(band, key)]
-            draw.label("met2", net, (min(xs) + max(xs)) / 2, band_tracks[(band, key)], 0.15, TRACK / 2)
+            place = next(place for place in order if (place, net) in segments)
+            xs = segments[(place, net)]
+            draw.label("met2", net, (min(xs) + max(xs)) / 2, tracks[(place, net)], 0.15, TRACK / 2)
 
     return layout, cell
 
 
+def lane_reaches(lanes, net, place, stub_xs, order):
+    return net in lanes
+
+
 def pad_clearance(row):
     """Room between a row's diffusion and its gate band, more where the gate pads are staggered."""
-    staggered = any(strip.staggered and len(strip.gates) > 1 for strip in row.strips)
-    return 0.75 if staggered else 0.3
+    return 0.75 if row.staggered else 0.3
 
 
-def track_key(net, x, band):
-    if net not in BRIDGES:
-        return net, ""
-    return net, side(x) if band[1] >= SPLIT_FROM_ROW.get(net, 0) else HOME[net]
-
-
-def pack(segments, bands):
-    """Level of each track within its band, and the band's count of levels. A track and its
+def pack(segments, tiers, order):
+    """Level of each track within its place, and the place's count of levels. A track and its
     mirror image share a level, so every level is symmetric about the centre line. A pair of
-    full-width tracks takes two adjacent levels with an empty level on each side."""
+    tracks that cross the centre line takes two adjacent levels with an empty level on each side.
+    In a shared gate band the upper row's nets are packed above the lower row's."""
     levels, counts, crossings = {}, {}, {}
-    for band in bands:
-        keys = sorted((key for other, key in segments if other == band and key[1] != "bridge"),
-                      key=lambda key: (min(segments[(band, key)]), key))
-        spans = {key: (min(segments[(band, key)]) - 0.2, max(segments[(band, key)]) + 0.2) for key in keys}
-        taken = []
-
-        def fits(level, key):
-            left, right = spans[key]
-            return all(other_right + 0.3 <= left or right + 0.3 <= other_left
-                       for other_left, other_right in (taken[level] if level < len(taken) else []))
-
-        def empty(level):
-            return level < 0 or level >= len(taken) or not taken[level]
-
-        def reserve(level, span=(-WIDTH, 2 * WIDTH)):
-            while len(taken) <= level:
-                taken.append([])
-            taken[level].append(span)
-
-        def put(level, key):
-            reserve(level, spans[key])
-            levels[(band, key)] = level
-
-        for key in keys:
-            if (band, key) in levels:
-                continue
-            group = [key] + ([mirror(key)] if mirror(key) != key and mirror(key) in spans else [])
-            if len(group) == 2 and not fits_apart(spans[group[0]], spans[group[1]]):
-                # The pair changes order from one such band to the next, so both nets have the
-                # same stubs under the other's track.
-                pair = tuple(sorted(key[0] for key in group))
-                crossings[pair] = crossings.get(pair, 0) + 1
-                if crossings[pair] % 2 == 0:
-                    group.reverse()
-                level = next(k for k in range(len(taken) + 2) if all(empty(k + step) for step in (-1, 0, 1, 2)))
-                put(level, group[0])
-                put(level + 1, group[1])
-                for spacer in (level - 1, level + 2):
-                    if spacer >= 0:
-                        reserve(spacer)
-                continue
-            level = next(k for k in range(len(taken) + 1) if all(fits(k, member) for member in group))
-            for member in group:
-                put(level, member)
-
-        count = len(taken)
-        bridges = sorted(key for other, key in segments if other == band and key[1] == "bridge")
-        if bridges:
-            first = count + 2
-            for offset, key in enumerate(bridges):
-                levels[(band, key)] = first + offset
-            count = first + len(bridges) + 2
-        counts[band] = max(count, 1)
+    for place in order:
+        keys = [net for other, net in segments if other == place]
+        spans = {net: (min(segments[(place, net)]) - 0.2, max(segments[(place, net)]) + 0.2) for net in keys}
+        groups = {}
+        for net in keys:
+            groups.setdefault(tiers.get((place, net), 0) if place[0] == "band" else 0, []).append(net)
+        total = 0
+        for tier in sorted(groups, reverse=True):
+            tier_levels, used = pack_levels(sorted(groups[tier], key=lambda net: (spans[net][0], net)), spans,
+                                            crossings)
+            for net, level in tier_levels.items():
+                levels[(place, net)] = total + level
+            total += used
+        counts[place] = total
     return levels, counts
+
+
+def pack_levels(keys, spans, crossings):
+    taken, levels = [], {}
+
+    def fits(level, net):
+        left, right = spans[net]
+        return all(other_right + 0.3 <= left or right + 0.3 <= other_left
+                   for other_left, other_right in (taken[level] if level < len(taken) else []))
+
+    def empty(level):
+        return level < 0 or level >= len(taken) or not taken[level]
+
+    def reserve(level, span=(-WIDTH, 2 * WIDTH)):
+        while len(taken) <= level:
+            taken.append([])
+        taken[level].append(span)
+
+    def put(level, net):
+        reserve(level, spans[net])
+        levels[net] = level
+
+    for net in keys:
+        if net in levels:
+            continue
+        other = mirror_key(net)
+        group = [net] + ([other] if other != net and other in spans else [])
+        if len(group) == 2 and not fits_apart(spans[group[0]], spans[group[1]]):
+            # The pair changes order from one such place to the next, so both nets have the
+            # same stubs under the other's track.
+            pair = tuple(sorted(group))
+            crossings[pair] = crossings.get(pair, 0) + 1
+            group.sort()
+            if crossings[pair] % 2 == 0:
+                group.reverse()
+            level = next(k for k in range(len(taken) + 2) if all(empty(k + step) for step in (-1, 0, 1, 2)))
+            put(level, group[0])
+            put(level + 1, group[1])
+            for spacer in (level - 1, level + 2):
+                if spacer >= 0:
+                    reserve(spacer)
+            continue
+        level = next(k for k in range(len(taken) + 1) if all(fits(k, member) for member in group))
+        for member in group:
+            put(level, member)
+    # a trailing spacer level is only needed if something follows
+    while taken and taken[-1] == [(-WIDTH, 2 * WIDTH)]:
+        taken.pop()
+    return levels, max(len(taken), 1) if levels else 0
+
+
+def separate_stubs(levels, counts, pad_sides):
+    """A stub from the row above a band and a stub from the row below it pass each other in
+    met1 unless the lower one's level is two below the upper one's. Levels are pushed apart
+    where two such stubs come within a stub and a spacing of each other."""
+    for place, pads in pad_sides.items():
+        for _ in range(50):
+            conflict = None
+            for net, x, from_above in pads:
+                if not from_above:
+                    continue
+                upper = levels[(place, net)]
+                for other, other_x, other_above in pads:
+                    if other_above or other == net or abs(other_x - x) >= STUB + 0.14:
+                        continue
+                    lower = levels[(place, other)]
+                    if lower < upper + 2:
+                        conflict = (upper, lower, other)
+                        break
+                if conflict:
+                    break
+            if not conflict:
+                break
+            upper, lower, other = conflict
+            if lower > upper:
+                shift = upper + 2 - lower
+                for key, level in levels.items():
+                    if key[0] == place and level >= lower:
+                        levels[key] = level + shift
+                counts[place] += shift
+                continue
+            # the lower row's net sits above the upper row's: it moves to two levels below
+            moved = [key for key in ((place, other), (place, mirror_key(other)))
+                     if levels.get(key) == lower]
+            for key, level in levels.items():
+                if key[0] == place and level > upper:
+                    levels[key] = level + 2
+            for key in moved:
+                levels[key] = upper + 2
+            counts[place] += 2
 
 
 def fits_apart(one, other):
@@ -478,69 +670,63 @@ def fits_apart(one, other):
     return one[1] + 0.16 <= other[0] or other[1] + 0.16 <= one[0]
 
 
-def assign_lanes(stub_xs, bands):
+def assign_lanes(stub_xs, order):
     """Vertical met3 lanes on a grid of LANE_PITCH, mirrored about the centre line, for every
-    key that spans more than one band and for both halves of the split pairs."""
+    net that reaches more than one place."""
     extent = {}
-    for band, key in stub_xs:
-        if key[1] == "bridge":
-            for part in ("left", "right"):
-                extent.setdefault((key[0], part), []).append(bands.index(band))
-        else:
-            extent.setdefault(key, []).append(bands.index(band))
+    for place, net in stub_xs:
+        extent.setdefault(net, []).append(order.index(place))
     for net in BITLINES:
-        extent[(net, "")].append(-2)
-    wanted = {key: (min(spots), max(spots)) for key, spots in extent.items()
-              if len(set(spots)) > 1 or key[1] in FLIP}
-    for key in list(wanted):
-        if mirror(key) in wanted:
-            both = wanted[key] + wanted[mirror(key)]
-            wanted[key] = wanted[mirror(key)] = (min(both), max(both))
+        extent[net].append(-2)
+    wanted = {net: (min(spots), max(spots)) for net, spots in extent.items() if len(set(spots)) > 1}
+    for net in list(wanted):
+        if mirror_key(net) in wanted:
+            both = wanted[net] + wanted[mirror_key(net)]
+            wanted[net] = wanted[mirror_key(net)] = (min(both), max(both))
     slots = int(round(WIDTH / LANE_PITCH)) - 1
     middle = (slots + 1) // 2
     taken = {k: [] for k in range(1, slots + 1)}
     found = {}
 
-    def free(slot, key):
-        first, last = wanted[key]
+    def free(slot, net):
+        first, last = wanted[net]
         return all(first > other_last or last < other_first for other_first, other_last in taken[slot])
 
-    def take(key, slot):
-        taken[slot].append(wanted[key])
-        found.setdefault(key, []).append(slot * LANE_PITCH)
+    def take(net, slot):
+        taken[slot].append(wanted[net])
+        found.setdefault(net, []).append(slot * LANE_PITCH)
 
     for net, x in BITLINES.items():
-        take((net, ""), int(round(x / LANE_PITCH)))
+        take(net, int(round(x / LANE_PITCH)))
 
     # The lane of a one-sided net goes on its own side.
     stub_sides = {}
-    for (band, key), xs in stub_xs.items():
-        stub_sides.setdefault(key, set()).update(side(x) for x in xs if abs(x - CENTRE) > 1e-6)
+    for (place, net), xs in stub_xs.items():
+        stub_sides.setdefault(net, set()).update("left" if x < CENTRE else "right" for x in xs if abs(x - CENTRE) > 1e-6)
 
-    for key, slot in FIXED_LANES.items():
-        take(key, slot)
-        take(mirror(key), slots + 1 - slot)
-    for key in sorted(wanted, key=lambda key: (wanted[key][0] - wanted[key][1], key)):
-        if key in found:
+    for net, slot in FIXED_LANES.items():
+        take(net, slot)
+        take(mirror_key(net), slots + 1 - slot)
+    for net in sorted(wanted, key=lambda net: (wanted[net][0] - wanted[net][1], net)):
+        if net in found:
             continue
-        net, part = key
-        other = mirror(key)
-        if other == key:
-            if net not in DOUBLED and free(middle, key):
-                take(key, middle)
+        other = mirror_key(net)
+        if other == net:
+            if net not in DOUBLED and free(middle, net):
+                take(net, middle)
                 continue
-            slot = next((k for k in range(1, middle) if free(k, key) and free(slots + 1 - k, key)), None)
+            slot = next((k for k in range(1, middle) if free(k, net) and free(slots + 1 - k, net)), None)
             if slot is None:
                 raise SystemExit(f"no free lanes for {net}")
-            take(key, slot)
-            take(key, slots + 1 - slot)
+            take(net, slot)
+            take(net, slots + 1 - slot)
             continue
-        left, right = key, other
-        if part == "right" or (not part and stub_sides.get(key) == {"right"}):
-            left, right = other, key
+        left, right = net, other
+        if stub_sides.get(net) == {"right"} or (stub_sides.get(other) == {"left"} and stub_sides.get(net) != {"left"}):
+            left, right = other, net
         slot = next((k for k in range(1, middle) if free(k, left) and free(slots + 1 - k, right)), None)
         if slot is None:
-            raise SystemExit(f"no free lanes for {left[0]} and {right[0]}")
+            raise SystemExit(f"no free lanes for {left} and {right}")
         take(left, slot)
         take(right, slots + 1 - slot)
     return found
