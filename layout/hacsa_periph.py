@@ -298,8 +298,17 @@ class Block:
             draw.box("poly", centre - pad_half, licon_low - 0.08, centre + pad_half, licon_high + 0.08)
             draw.square("licon", centre, licon_low + CONTACT / 2, CONTACT)
             draw.box("li1", centre - CONTACT / 2, licon_low - 0.1, centre + CONTACT / 2, licon_high + 0.1)
-            draw.square("mcon", centre, licon_low + CONTACT / 2, CONTACT)
-            self.pads.append((index, net, centre, licon_low + CONTACT / 2, flipped))
+            # A dummy's gate ties to its own outer region on li1, so it needs no track.
+            outer = 0 if number == 0 else len(strip.regions) - 1 if number == count - 1 else None
+            if outer is not None and strip.regions[outer] == net:
+                region = strip.region_centre(x, outer)
+                reach = (bottom + 0.3, licon_low - 0.1) if flipped else (top - 0.3, licon_high + 0.1)
+                draw.box("li1", region - CONTACT / 2, reach[0], region + CONTACT / 2, reach[1])
+                draw.box("li1", min(region, centre) - CONTACT / 2, licon_low - 0.1, max(region, centre) + CONTACT / 2,
+                         licon_high + 0.1)
+            else:
+                draw.square("mcon", centre, licon_low + CONTACT / 2, CONTACT)
+                self.pads.append((index, net, centre, licon_low + CONTACT / 2, flipped))
             pad_ends.append(licon_low if flipped else licon_high)
             if strip.lvt[number]:
                 draw.box("lvtn", left - 0.18, bottom - 0.25, left + length + 0.18, top + 0.25)
