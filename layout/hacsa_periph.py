@@ -212,12 +212,23 @@ MIRROR = {net: other for one, other in PAIRS for net, other in ((one, other), (o
 # alike to BL and BLB of that column.
 FIXED_LANES = {"dl": 2}
 
+# Nets that move while the amplifier decides never take a lane beside a data line's.
+NOISY = {"sae", "tail", "sense_dl", "sense_dlb", "x_dl", "x_dlb"}
+
+# A supply changes lanes at these places, so that its lanes above and below leave room for others.
+LANE_SPLITS = {"vss": ("zone", 4), "vdd": ("zone", 5)}
+
 # Shared nets that get a lane on each side rather than one on the centre line.
 DOUBLED = ["vdd", "vss", "sae", "wenb"]
 
 
 def mirror_key(key):
     return MIRROR.get(key, key)
+
+
+def base(key):
+    """The net of a track key; a shield's key is its supply's name with a number."""
+    return key.split(":")[0]
 
 
 class Drawing:
@@ -421,13 +432,21 @@ def build():
                 order.append(("zone", members[1][0]))
 
     lanes = assign_lanes(stub_xs, order)
-    segments = {}
-    for (band, net), xs in stub_xs.items():
-        segments[(band, net)] = xs + lanes.get(net, []) if lane_reaches(lanes, net, band, stub_xs, order) else list(xs)
-    segments = {(band, net): xs + [WIDTH - x for x in segments.get((band, mirror_key(net)), [])]
-                for (band, net), xs in segments.items()}
+    index_of = {place: number for number, place in enumerate(order)}
 
-    levels, counts = pack(segments, tiers, order)
+    def lane_xs(net, place):
+        return [x for x, first, last in lanes.get(base(net), []) if first <= index_of[place] <= last]
+
+    segments = {}
+    for (place, net), xs in stub_xs.items():
+        segments[(place, net)] = xs + lane_xs(net, place)
+    segments = {(place, net): xs + [WIDTH - x for x in segments.get((place, mirror_key(net)), [])]
+                for (place, net), xs in segments.items()}
+
+    def shield_net(place):
+        return next(net for net in ("vss", "vdd") if lane_xs(net, place))
+
+    levels, counts = pack(segments, tiers, order, shield_net, lane_xs)
     separate_stubs(levels, counts, pad_sides)
 
     # vertical placement, top down
@@ -520,16 +539,16 @@ def build():
         via(x, track)
 
     # lanes between places
-    extents = {}
-    for (place, net), track in tracks.items():
-        if net in lanes and lane_reaches(lanes, net, place, stub_xs, order):
-            extents.setdefault(net, []).append(track)
     top_edge = 0.0
-    for net, xs in lanes.items():
-        high, low = max(extents[net]), min(extents[net])
-        for x in xs:
+    ends = {}
+    for net, spans in lanes.items():
+        for x, first, last in spans:
+            reached = [track for (place, key), track in tracks.items()
+                       if base(key) == net and first <= index_of[place] <= last]
+            high, low = max(reached), min(reached)
+            ends.setdefault(net, (x, high, low))
             draw.box("met3", x - LANE / 2, low - 0.2, x + LANE / 2, top_edge if net in BITLINES else high + 0.2)
-            for track in extents[net]:
+            for track in reached:
                 draw.square("via2", x, track, 0.2)
 
     # tracks
@@ -540,9 +559,9 @@ def build():
     # ports
     for net in PORTS:
         if net in lanes:
-            high, low = max(extents[net]), min(extents[net])
+            x, high, low = ends[net]
             where = top_edge - 0.3 if net in BITLINES else (high + low) / 2
-            draw.label("met3", net, lanes[net][0], where, LANE / 2, 0.15)
+            draw.label("met3", net, x, where, LANE / 2, 0.15)
         else:
             place = next(place for place in order if (place, net) in segments)
             xs = segments[(place, net)]
@@ -551,20 +570,17 @@ def build():
     return layout, cell
 
 
-def lane_reaches(lanes, net, place, stub_xs, order):
-    return net in lanes
-
-
 def pad_clearance(row):
     """Room between a row's diffusion and its gate band, more where the gate pads are staggered."""
     return 0.75 if row.staggered else 0.3
 
 
-def pack(segments, tiers, order):
+def pack(segments, tiers, order, shield_net, lane_xs):
     """Level of each track within its place, and the place's count of levels. A track and its
     mirror image share a level, so every level is symmetric about the centre line. A pair of
-    tracks that cross the centre line takes two adjacent levels with an empty level on each side.
-    In a shared gate band the upper row's nets are packed above the lower row's."""
+    tracks that cross the centre line takes two adjacent levels between two supply shields, so
+    that each sees the other and the same shield, whichever is on top. In a shared gate band the
+    upper row's nets are packed above the lower row's."""
     levels, counts, crossings = {}, {}, {}
     for place in order:
         keys = [net for other, net in segments if other == place]
@@ -573,18 +589,25 @@ def pack(segments, tiers, order):
         for net in keys:
             groups.setdefault(tiers.get((place, net), 0) if place[0] == "band" else 0, []).append(net)
         total = 0
+        shields = []
         for tier in sorted(groups, reverse=True):
-            tier_levels, used = pack_levels(sorted(groups[tier], key=lambda net: (spans[net][0], net)), spans,
-                                            crossings)
+            tier_levels, used, tier_shields = pack_levels(
+                sorted(groups[tier], key=lambda net: (spans[net][0], net)), spans, crossings)
             for net, level in tier_levels.items():
                 levels[(place, net)] = total + level
+            shields += [(total + level, low, high) for level, low, high in tier_shields]
             total += used
+        net = shield_net(place) if shields else None
+        for number, (level, low, high) in enumerate(shields):
+            key = f"{net}:{number}"
+            levels[(place, key)] = level
+            segments[(place, key)] = [low + 0.2, high - 0.2] + lane_xs(net, place)
         counts[place] = total
     return levels, counts
 
 
 def pack_levels(keys, spans, crossings):
-    taken, levels = [], {}
+    taken, levels, shields = [], {}, {}
 
     def fits(level, net):
         left, right = spans[net]
@@ -592,7 +615,7 @@ def pack_levels(keys, spans, crossings):
                    for other_left, other_right in (taken[level] if level < len(taken) else []))
 
     def empty(level):
-        return level < 0 or level >= len(taken) or not taken[level]
+        return level >= len(taken) or not taken[level]
 
     def reserve(level, span=(-WIDTH, 2 * WIDTH)):
         while len(taken) <= level:
@@ -616,20 +639,24 @@ def pack_levels(keys, spans, crossings):
             group.sort()
             if crossings[pair] % 2 == 0:
                 group.reverse()
-            level = next(k for k in range(len(taken) + 2) if all(empty(k + step) for step in (-1, 0, 1, 2)))
+            low = min(spans[group[0]][0], spans[group[1]][0])
+            high = max(spans[group[0]][1], spans[group[1]][1])
+            level = next(k for k in range(1, len(taken) + 3)
+                         if (empty(k - 1) or k - 1 in shields) and all(empty(k + step) for step in (0, 1, 2)))
             put(level, group[0])
             put(level + 1, group[1])
             for spacer in (level - 1, level + 2):
-                if spacer >= 0:
+                if spacer not in shields:
                     reserve(spacer)
+                    shields[spacer] = (low, high)
+                else:
+                    shields[spacer] = (min(low, shields[spacer][0]), max(high, shields[spacer][1]))
             continue
         level = next(k for k in range(len(taken) + 1) if all(fits(k, member) for member in group))
         for member in group:
             put(level, member)
-    # a trailing spacer level is only needed if something follows
-    while taken and taken[-1] == [(-WIDTH, 2 * WIDTH)]:
-        taken.pop()
-    return levels, max(len(taken), 1) if levels else 0
+    shield_list = [(level, low, high) for level, (low, high) in sorted(shields.items())]
+    return levels, (max(len(taken), 1) if levels else 0), shield_list
 
 
 def separate_stubs(levels, counts, pad_sides):
@@ -681,32 +708,53 @@ def fits_apart(one, other):
 
 def assign_lanes(stub_xs, order):
     """Vertical met3 lanes on a grid of LANE_PITCH, mirrored about the centre line, for every
-    net that reaches more than one place."""
+    net that reaches more than one place: for each net a list of (x, first place, last place)."""
     extent = {}
     for place, net in stub_xs:
         extent.setdefault(net, []).append(order.index(place))
     for net in BITLINES:
         extent[net].append(-2)
-    wanted = {net: (min(spots), max(spots)) for net, spots in extent.items() if len(set(spots)) > 1}
-    for net in list(wanted):
-        if mirror_key(net) in wanted:
-            both = wanted[net] + wanted[mirror_key(net)]
-            wanted[net] = wanted[mirror_key(net)] = (min(both), max(both))
+    wanted = {}
+    for net, spots in extent.items():
+        if len(set(spots)) < 2:
+            continue
+        if net in LANE_SPLITS:
+            split = order.index(LANE_SPLITS[net])
+            parts = [[spot for spot in spots if spot <= split], [spot for spot in spots if spot >= split]]
+        else:
+            parts = [spots]
+        for number, part in enumerate(parts):
+            wanted[(net, number)] = (min(part), max(part))
+    for key in list(wanted):
+        other = (mirror_key(key[0]), key[1])
+        if other in wanted:
+            both = wanted[key] + wanted[other]
+            wanted[key] = wanted[other] = (min(both), max(both))
     slots = int(round(WIDTH / LANE_PITCH)) - 1
     middle = (slots + 1) // 2
     taken = {k: [] for k in range(1, slots + 1)}
     found = {}
 
-    def free(slot, net):
-        first, last = wanted[net]
-        return all(first > other_last or last < other_first for other_first, other_last in taken[slot])
+    def overlaps(one, other):
+        return not (one[0] > other[1] or one[1] < other[0])
 
-    def take(net, slot):
-        taken[slot].append(wanted[net])
-        found.setdefault(net, []).append(slot * LANE_PITCH)
+    def free(slot, key):
+        if any(overlaps(wanted[key], span) for span, _ in taken[slot]):
+            return False
+        # a moving net keeps off the neighbours of a data line's lane
+        if key[0] in NOISY:
+            for side in (slot - 1, slot + 1):
+                if any(net in ("dl", "dlb") and overlaps(wanted[key], span) for span, net in taken.get(side, [])):
+                    return False
+        return True
+
+    def take(key, slot):
+        taken[slot].append((wanted[key], key[0]))
+        first, last = wanted[key]
+        found.setdefault(key[0], []).append((slot * LANE_PITCH, first, last))
 
     for net, x in BITLINES.items():
-        take(net, int(round(x / LANE_PITCH)))
+        take((net, 0), int(round(x / LANE_PITCH)))
 
     # The lane of a one-sided net goes on its own side.
     stub_sides = {}
@@ -714,28 +762,29 @@ def assign_lanes(stub_xs, order):
         stub_sides.setdefault(net, set()).update("left" if x < CENTRE else "right" for x in xs if abs(x - CENTRE) > 1e-6)
 
     for net, slot in FIXED_LANES.items():
-        take(net, slot)
-        take(mirror_key(net), slots + 1 - slot)
-    for net in sorted(wanted, key=lambda net: (wanted[net][0] - wanted[net][1], net)):
-        if net in found:
+        take((net, 0), slot)
+        take((mirror_key(net), 0), slots + 1 - slot)
+    for key in sorted(wanted, key=lambda key: (wanted[key][0] - wanted[key][1], key)):
+        net, part = key
+        if any(first == wanted[key][0] and last == wanted[key][1] for _, first, last in found.get(net, [])):
             continue
-        other = mirror_key(net)
-        if other == net:
-            if net not in DOUBLED and free(middle, net):
-                take(net, middle)
+        other = (mirror_key(net), part)
+        if other == key:
+            if net not in DOUBLED and free(middle, key):
+                take(key, middle)
                 continue
-            slot = next((k for k in range(1, middle) if free(k, net) and free(slots + 1 - k, net)), None)
+            slot = next((k for k in range(1, middle) if free(k, key) and free(slots + 1 - k, key)), None)
             if slot is None:
                 raise SystemExit(f"no free lanes for {net}")
-            take(net, slot)
-            take(net, slots + 1 - slot)
+            take(key, slot)
+            take(key, slots + 1 - slot)
             continue
-        left, right = net, other
-        if stub_sides.get(net) == {"right"} or (stub_sides.get(other) == {"left"} and stub_sides.get(net) != {"left"}):
-            left, right = other, net
+        left, right = key, other
+        if stub_sides.get(net) == {"right"} or (stub_sides.get(other[0]) == {"left"} and stub_sides.get(net) != {"left"}):
+            left, right = other, key
         slot = next((k for k in range(1, middle) if free(k, left) and free(slots + 1 - k, right)), None)
         if slot is None:
-            raise SystemExit(f"no free lanes for {left} and {right}")
+            raise SystemExit(f"no free lanes for {left[0]} and {right[0]}")
         take(left, slot)
         take(right, slots + 1 - slot)
     return found
