@@ -43,6 +43,8 @@ TAP_GAP = 0.35
 PAD_RAISE = 0.33
 STAGGER = 0.55
 ABUT_GAP = 0.5
+SHORT_CONTACT = 0.6
+SWITCH_ZONES = (("zone", 1), ("zone", 2))
 WELL_GAP = 0.7
 BAND_EDGE = 0.45
 DEBUG = os.environ.get("LAYOUT_DEBUG")
@@ -160,13 +162,14 @@ ROWS = [
         Strip(2, ["blb2", "dlb", "blb3"], ["cs2", "cs3"], strap=False)]),
     # A shorted dummy balances each lone device, so that both data lines see the same row.
     Row("data_precharge_write_p", "p", [
-        device(0.84, "wenb", "wen", "vdd"),
+        # the enable inverter's output faces outwards, so dl sees a supply as dlb does
+        Strip(0.84, ["wenb", "vdd"], ["wen"]),
         Strip(2, ["dl", "dl_up", "vdd"], ["wenb", "db"]),
         Strip(1.5, ["vdd", "dl", "dlb", "vdd"], ["dpchb"] * 3),
         Strip(2, ["vdd", "dlb_up", "dlb"], ["d", "wenb"]),
         dummy(0.84, "vdd")], flipped=True),
     Row("write_n", "n", [
-        device(0.42, "wenb", "wen", "vss"),
+        Strip(0.42, ["wenb", "vss"], ["wen"]),
         Strip(3, ["dl", "dl_down", "vss", "dl_down", "dl"], ["wen", "db", "db", "wen"]),
         Strip(3, ["dlb", "dlb_down", "vss", "dlb_down", "dlb"], ["wen", "d", "d", "wen"]),
         dummy(0.42, "vss")]),
@@ -270,6 +273,10 @@ class Block:
 
         for number, net in enumerate(strip.regions):
             centre = strip.region_centre(x, number)
+            if not strip.strap:
+                # contacts are drawn around the track, once its height is known
+                self.regions.append((index, net, centre, bottom, top, None, None))
+                continue
             licons = spread(bottom + 0.06, top - 0.06, LICON_PITCH, CONTACT)
             for y in licons:
                 draw.square("licon", centre, y, CONTACT)
@@ -282,7 +289,7 @@ class Block:
                 self.regions.append((index, net, centre, li_low, li_high,
                                      mcons[0] - CONTACT / 2 - 0.06, mcons[-1] + CONTACT / 2 + 0.06))
             else:
-                self.regions.append((index, net, centre, li_low, li_high, None, None))
+                raise AssertionError
 
         # Pads of a strip right of the centre line, and of a gate right of it in a strip that
         # spans it, count from the strip's right end, so that every pad has the height of its
@@ -440,6 +447,9 @@ def build():
     segments = {}
     for (place, net), xs in stub_xs.items():
         segments[(place, net)] = xs + lane_xs(net, place)
+    # In the switch rows the data lines' tracks cross every bitline lane once.
+    for place in SWITCH_ZONES:
+        segments[(place, "dl")] += [BITLINES["blb2"] + 0.3]
     segments = {(place, net): xs + [WIDTH - x for x in segments.get((place, mirror_key(net)), [])]
                 for (place, net), xs in segments.items()}
 
@@ -519,23 +529,38 @@ def build():
         vias.setdefault(track, []).append(x)
         draw.square("via", x, track, 0.15)
 
+    def span(place, net):
+        other = partner_level(levels, place, net)
+        ys = [tracks[(place, net)]] + ([tracks[(place, mirror_key(net))]] if other is not None else [])
+        return min(ys), max(ys)
+
     for index, net, x, li_low, li_high, strap_low, strap_high in block.regions:
         track = tracks[(("zone", index), net)]
+        reach_low, reach_high = span(("zone", index), net)
         if strap_low is None:
-            # a landing only: mcon on the li1 strap under the via
-            if not li_low + 0.085 <= track <= li_high - 0.085:
-                draw.box("li1", x - CONTACT / 2, min(li_low, track - 0.185), x + CONTACT / 2, max(li_high, track + 0.185))
+            # Contacts only within a short window at the track, so that the li1 of neighbouring
+            # regions, which land on other tracks, hardly face each other.
+            bottom, top = li_low, li_high
+            low = min(max(track - SHORT_CONTACT / 2, bottom + 0.06), top - 0.06 - SHORT_CONTACT)
+            high = low + SHORT_CONTACT
+            licons = spread(low, high, LICON_PITCH, CONTACT)
+            for y in licons:
+                draw.square("licon", x, y, CONTACT)
+            draw.box("li1", x - CONTACT / 2, min(licons[0] - CONTACT / 2 - 0.1, track - 0.185), x + CONTACT / 2,
+                     max(licons[-1] + CONTACT / 2 + 0.1, track + 0.185))
             draw.square("mcon", x, track, CONTACT)
             draw.box("met1", x - STUB / 2, track - 0.17, x + STUB / 2, track + 0.17)
         else:
-            draw.box("met1", x - STUB / 2, min(strap_low, track - 0.16), x + STUB / 2, max(strap_high, track + 0.16))
+            draw.box("met1", x - STUB / 2, min(strap_low, reach_low - 0.16), x + STUB / 2, max(strap_high, reach_high + 0.16))
         via(x, track)
     for index, net, x, pad_y, flipped in block.pads:
-        track = tracks[(("band", band_of_row[index]), net)]
+        place = ("band", band_of_row[index])
+        track = tracks[(place, net)]
+        reach_low, reach_high = span(place, net)
         if flipped:
-            draw.box("met1", x - STUB / 2, pad_y + CONTACT / 2 + 0.06, x + STUB / 2, track - 0.16)
+            draw.box("met1", x - STUB / 2, pad_y + CONTACT / 2 + 0.06, x + STUB / 2, reach_low - 0.16)
         else:
-            draw.box("met1", x - STUB / 2, pad_y - CONTACT / 2 - 0.06, x + STUB / 2, track + 0.16)
+            draw.box("met1", x - STUB / 2, pad_y - CONTACT / 2 - 0.06, x + STUB / 2, reach_high + 0.16)
         via(x, track)
 
     # lanes between places
@@ -546,6 +571,10 @@ def build():
             reached = [track for (place, key), track in tracks.items()
                        if base(key) == net and first <= index_of[place] <= last]
             high, low = max(reached), min(reached)
+            if net in BITLINES:
+                # every bitline lane reaches as far down, so a data line's lane beside a pair
+                # runs along both of them alike
+                low = min(track for (place, key), track in tracks.items() if key in BITLINES)
             ends.setdefault(net, (x, high, low))
             draw.box("met3", x - LANE / 2, low - 0.2, x + LANE / 2, top_edge if net in BITLINES else high + 0.2)
             for track in reached:
@@ -659,6 +688,23 @@ def pack_levels(keys, spans, crossings):
     return levels, (max(len(taken), 1) if levels else 0), shield_list
 
 
+def partner_level(levels, place, net):
+    """The level of a net's partner when the two are a crossing pair on adjacent levels."""
+    other = mirror_key(net)
+    if other != net and (place, other) in levels and abs(levels[(place, other)] - levels[(place, net)]) == 1:
+        return levels[(place, other)]
+    return None
+
+
+def reach(levels, place, net, downward):
+    """The level a net's stubs run to. Each net of a crossing pair runs its stubs past its own
+    track to its partner's, so both have the same length of met1."""
+    own, other = levels[(place, net)], partner_level(levels, place, net)
+    if other is None:
+        return own
+    return max(own, other) if downward else min(own, other)
+
+
 def separate_stubs(levels, counts, pad_sides):
     """A stub from the row above a band and a stub from the row below it pass each other in
     met1 unless the lower one's level is two below the upper one's. Levels are pushed apart
@@ -669,11 +715,11 @@ def separate_stubs(levels, counts, pad_sides):
             for net, x, from_above in pads:
                 if not from_above:
                     continue
-                upper = levels[(place, net)]
+                upper = reach(levels, place, net, True)
                 for other, other_x, other_above in pads:
                     if other_above or other == net or abs(other_x - x) >= STUB + 0.14:
                         continue
-                    lower = levels[(place, other)]
+                    lower = reach(levels, place, other, False)
                     if lower < upper + 2:
                         conflict = (upper, lower, other)
                         break
@@ -682,6 +728,8 @@ def separate_stubs(levels, counts, pad_sides):
             if not conflict:
                 break
             upper, lower, other = conflict
+            if partner_level(levels, place, other) is not None and lower <= upper:
+                raise SystemExit(f"a crossing pair's stubs meet {other}'s in {place}")
             if lower > upper:
                 shift = upper + 2 - lower
                 for key, level in levels.items():
