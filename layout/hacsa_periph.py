@@ -43,6 +43,8 @@ TAP_GAP = 0.35
 PAD_RAISE = 0.33
 STAGGER = 0.55
 ABUT_GAP = 0.5
+RING_BAR = 0.42
+RING_CLEAR = 1.3
 SHORT_CONTACT = 0.6
 SWITCH_ZONES = (("zone", 1), ("zone", 2))
 WELL_GAP = 0.7
@@ -88,8 +90,8 @@ class Strip:
 
 
 class Row:
-    def __init__(self, name, kind, strips, flipped=False, gaps=None):
-        self.name, self.kind, self.strips, self.flipped = name, kind, strips, flipped
+    def __init__(self, name, kind, strips, flipped=False, gaps=None, ring=False):
+        self.name, self.kind, self.strips, self.flipped, self.ring = name, kind, strips, flipped, ring
         self.gaps = gaps or [STRIP_GAP] * (len(strips) - 1)
         self.height = max(strip.width for strip in strips)
 
@@ -173,15 +175,17 @@ ROWS = [
         Strip(3, ["dl", "dl_down", "vss", "dl_down", "dl"], ["wen", "db", "db", "wen"]),
         Strip(3, ["dlb", "dlb_down", "vss", "dlb_down", "dlb"], ["wen", "d", "d", "wen"]),
         dummy(0.42, "vss")]),
-    Row("sense_p_upper", "p", [
+    # The amplifier's four rows sit inside a tap ring: n-tap around the pfet rows, p-tap around
+    # the core rows, changing over with the well in the band between them.
+    Row("sense_p_upper", "p", ring=True, strips=[
         Strip(1, ["x_dl", "vdd", "sense_dl"], ["sae", "sae"]),
         latch_p_strip("dlb", "dl"),
         Strip(1, ["sense_dlb", "vdd", "x_dlb"], ["sae", "sae"])]),
     Row("sense_p_lower", "p", [tail_precharge(True), latch_p_strip("dl", "dlb"), tail_precharge(False)],
-        flipped=True),
+        flipped=True, ring=True),
     # The tail's switches sit at both ends of the core rows, beside its precharge above them.
-    Row("core_upper", "n", [tail_switch(True), core_strip("dl", "dlb"), tail_switch(False)]),
-    Row("core_lower", "n", [tail_switch(True), core_strip("dlb", "dl"), tail_switch(False)], flipped=True),
+    Row("core_upper", "n", [tail_switch(True), core_strip("dl", "dlb"), tail_switch(False)], ring=True),
+    Row("core_lower", "n", [tail_switch(True), core_strip("dlb", "dl"), tail_switch(False)], flipped=True, ring=True),
     Row("output_p", "p", [
         dummy(3, "vdd"),
         Strip(2.5, ["vdd", "stored", "vdd", "set_b"], ["set_b", "stored_b", "set"]),
@@ -363,6 +367,8 @@ class Block:
         end = start + row.span
         top = bottom + row.height
         left_tap, right_tap = start - TAP_GAP - TAP, end + TAP_GAP
+        if row.ring:
+            left_tap, right_tap = ring_x(), WIDTH - ring_x() - TAP
         tap_low = self.tap(left_tap, bottom, top, row, index)
         self.tap(right_tap, bottom, top, row, index)
 
@@ -372,6 +378,41 @@ class Block:
             draw.box(tap_implant, tap_x, tap_low - 0.2, inner, tap_low + TAP_HEIGHT + 0.2)
         if row.kind == "p":
             draw.box("nwell", left_tap - 0.2, bottom - 0.2, right_tap + TAP + 0.2, top + 0.2)
+
+
+def ring_x():
+    """Left edge of the tap ring's columns, outside the widest row it holds."""
+    return CENTRE - max(row.span for row in ROWS if row.ring) / 2 - TAP_GAP - TAP
+
+
+def tap_ring(draw, top_row, bottom_row, well_low, well_high):
+    """Bars above the upper pfet row and below the lower core row, and columns down both sides,
+    n-tap in the well and p-tap below it."""
+    left, right = ring_x(), WIDTH - ring_x()
+    upper_top, lower_bottom = top_row, bottom_row
+    bar = RING_BAR
+    top_bar = (upper_top + RING_CLEAR, upper_top + RING_CLEAR + bar)
+    bottom_bar = (lower_bottom - RING_CLEAR - bar, lower_bottom - RING_CLEAR)
+    middle = (well_low + well_high) / 2
+    pieces = [("nsdm", [(left, top_bar[0], right, top_bar[1]), (left, middle + 0.4, left + TAP, top_bar[1]),
+                        (right - TAP, middle + 0.4, right, top_bar[1])]),
+              ("psdm", [(left, bottom_bar[0], right, bottom_bar[1]), (left, bottom_bar[0], left + TAP, middle - 0.4),
+                        (right - TAP, bottom_bar[0], right, middle - 0.4)])]
+    for implant, boxes in pieces:
+        for x0, y0, x1, y1 in boxes:
+            draw.box("tap", x0, y0, x1, y1)
+            draw.box(implant, x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
+            horizontal = x1 - x0 > y1 - y0
+            if horizontal:
+                y = (y0 + y1) / 2
+                for x in spread(x0 + 0.06, x1 - 0.06, 0.51, CONTACT):
+                    draw.square("licon", x, y, CONTACT)
+                draw.box("li1", x0 + 0.06, y - CONTACT / 2 - 0.08, x1 - 0.06, y + CONTACT / 2 + 0.08)
+            # the columns are contacted by the rows' own taps
+    # the n-tap bar and columns sit in the pfet rows' well
+    draw.box("nwell", left - 0.2, well_high, right + 0.2, top_bar[1] + 0.2)
+    draw.box("nwell", left - 0.2, middle + 0.2, left + TAP + 0.23, well_high)
+    draw.box("nwell", right - TAP - 0.23, middle + 0.2, right + 0.2, well_high)
 
 
 def scratch_block():
@@ -463,6 +504,7 @@ def build():
     block = Block(draw)
     tracks, y = {}, 0.0
     previous = None
+    ring_rows = []
     for place in order:
         kind, number = place
         count = counts.get(place, 0)
@@ -514,9 +556,16 @@ def build():
                 if row.kind == "p":
                     draw.box("nwell", CENTRE - half, bottom + row.height, CENTRE + half, above_bottom)
             above_bottom = bottom
+            if row.ring:
+                ring_rows.append((row, bottom))
             if DEBUG:
                 print(f"{row.name:24s} {bottom:8.2f} {bottom + row.height:8.2f} tracks {count}")
         previous = place
+
+    pfets = [(row, bottom) for row, bottom in ring_rows if row.kind == "p"]
+    core = [(row, bottom) for row, bottom in ring_rows if row.kind != "p"]
+    tap_ring(draw, max(bottom + row.height for row, bottom in pfets), min(bottom for row, bottom in core),
+             max(bottom for row, bottom in core) + core[0][0].height, min(bottom for row, bottom in pfets))
 
     # terminals to tracks; a terminal close to another's via on the same track shares it
     vias = {}
