@@ -47,26 +47,27 @@ xprecharge_tail2 tail sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 
 
 * output buffers
 * The first inverter switches low, so the dip of the losing output never reaches the latch.
-xbuffer_p_set set sense_dl vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ up by half for about 9 fF of wire on set, same ratio to keep the threshold
+xbuffer_p_set set sense_dl vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as wide as its nfet, for a fast rising set; the dip of the losing output still stays under its threshold
 xbuffer_n_set set sense_dl vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ up by half for about 9 fF of wire on set, same ratio to keep the threshold
-xbuffer_p_set_b set_b set vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ shares the diffusion of the set device
+xbuffer_p_set_b set_b set vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ shares the diffusion of the set device
 xbuffer_n_set_b set_b set vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ shares the diffusion of the set device
-xbuffer_p_reset reset sense_dlb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ up by half for about 9 fF of wire on reset, same ratio to keep the threshold
+xbuffer_p_reset reset sense_dlb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as wide as its nfet, for a fast rising reset; the dip of the losing output still stays under its threshold
 xbuffer_n_reset reset sense_dlb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ up by half for about 9 fF of wire on reset, same ratio to keep the threshold
-xbuffer_p_reset_b reset_b reset vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ shares the diffusion of the reset device
+xbuffer_p_reset_b reset_b reset vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ shares the diffusion of the reset device
 xbuffer_n_reset_b reset_b reset vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ shares the diffusion of the reset device
 
 * SR latch, stored is set by set_b low and cleared by reset_b low
-xset_p stored set_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ raises stored through about 12 fF of wire
-xset_hold_p stored stored_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ matches the set device
+xset_p stored set_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ raises stored; 3 um like the whole pfet strip it shares
+xset_hold_p stored stored_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches the set device
 xset_hold_n stored stored_b set_mid vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stack of two pulls stored down through about 12 fF of wire
 xset_n set_mid set_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stack of two pulls stored down through about 12 fF of wire
-xreset_p stored_b reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ raises stored_b through about 14 fF of wire
-xreset_hold_p stored_b stored vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ matches the reset device
+xreset_p stored_b reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ raises stored_b; 3 um like the whole pfet strip it shares
+xreset_hold_p stored_b stored vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches the reset device
 xreset_hold_n stored_b stored reset_mid vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stack of two pulls stored_b down through about 14 fF of wire
 xreset_n reset_mid reset_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stack of two pulls stored_b down through about 14 fF of wire
 
 * Q driver
-xq_p q stored_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ D pin, 10 fF and about 8 fF of its own wire
+xq_p1 q stored_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two fingers at the end of the latch's pfet strip, for a rising Q as fast as the falling one
+xq_p2 q stored_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two fingers at the end of the latch's pfet strip, for a rising Q as fast as the falling one
 xq_n q stored_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as strong as the pfet for the falling edge
 .ends hacsa_sense_amp

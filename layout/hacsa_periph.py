@@ -186,14 +186,13 @@ ROWS = [
     # The tail's switches sit at both ends of the core rows, beside its precharge above them.
     Row("core_upper", "n", [tail_switch(True), core_strip("dl", "dlb"), tail_switch(False)], ring=True),
     Row("core_lower", "n", [tail_switch(True), core_strip("dlb", "dl"), tail_switch(False)], flipped=True, ring=True),
+    # The Q driver's two fingers end the right-hand strip, and two shorted dummies the left.
     Row("output_p", "p", [
-        dummy(3, "vdd"),
-        Strip(2.5, ["vdd", "stored", "vdd", "set_b"], ["set_b", "stored_b", "set"]),
-        Strip(1.26, ["vdd", "set"], ["sense_dl"]),
-        Strip(1.26, ["reset", "vdd"], ["sense_dlb"]),
-        Strip(2.5, ["reset_b", "vdd", "stored_b", "vdd"], ["reset", "stored", "reset_b"]),
-        # q on the inner side, so the sense lane over this end passes a supply, as over the dummy
-        Strip(3, ["q", "vdd"], ["stored_b"])], flipped=True),
+        Strip(3, ["vdd", "vdd", "vdd", "stored", "vdd", "set_b"], ["vdd", "vdd", "set_b", "stored_b", "set"]),
+        Strip(3, ["vdd", "set"], ["sense_dl"]),
+        Strip(3, ["reset", "vdd"], ["sense_dlb"]),
+        Strip(3, ["reset_b", "vdd", "stored_b", "vdd", "q", "vdd"], ["reset", "stored", "reset_b", "stored_b", "stored_b"])],
+        flipped=True),
     Row("output_n", "n", [
         dummy(3, "vss"),
         Strip(3, ["vss", "set_mid", "stored"], ["set_b", "stored_b"]),
