@@ -2,8 +2,11 @@
 
 .subckt hacsa_write_driver d db wen dl dlb vdd vss
 * enable complement
-xwen_p wenb wen vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives two 2 um gates, pull-up side only
-xwen_n wenb wen vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives two 2 um gates, pull-up side only
+* one half at each end of the rows, so both data lines see the inverter alike
+xwen_p1 wenb wen vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives two 2 um gates, pull-up side only
+xwen_p2 wenb wen vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives two 2 um gates, pull-up side only
+xwen_n1 wenb wen vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the kit's narrowest, twice
+xwen_n2 wenb wen vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the kit's narrowest, twice
 
 * dl = d
 xdl_pull dl_up db vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the precharged high line only

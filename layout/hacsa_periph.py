@@ -164,17 +164,17 @@ ROWS = [
         Strip(2, ["blb2", "dlb", "blb3"], ["cs2", "cs3"], strap=False)]),
     # A shorted dummy balances each lone device, so that both data lines see the same row.
     Row("data_precharge_write_p", "p", [
-        # the enable inverter's output faces outwards, so dl sees a supply as dlb does
-        Strip(0.84, ["wenb", "vdd"], ["wen"]),
+        # The enable inverter is split in two halves at the ends, so both data lines see it alike.
+        Strip(0.42, ["wenb", "vdd"], ["wen"]),
         Strip(2, ["dl", "dl_up", "vdd"], ["wenb", "db"]),
         Strip(1.5, ["vdd", "dl", "dlb", "vdd"], ["dpchb"] * 3),
         Strip(2, ["vdd", "dlb_up", "dlb"], ["d", "wenb"]),
-        dummy(0.84, "vdd")], flipped=True),
+        Strip(0.42, ["vdd", "wenb"], ["wen"])], flipped=True),
     Row("write_n", "n", [
         Strip(0.42, ["wenb", "vss"], ["wen"]),
         Strip(3, ["dl", "dl_down", "vss", "dl_down", "dl"], ["wen", "db", "db", "wen"]),
         Strip(3, ["dlb", "dlb_down", "vss", "dlb_down", "dlb"], ["wen", "d", "d", "wen"]),
-        dummy(0.42, "vss")]),
+        Strip(0.42, ["vss", "wenb"], ["wen"])]),
     # The amplifier's four rows sit inside a tap ring: n-tap around the pfet rows, p-tap around
     # the core rows, changing over with the well in the band between them.
     Row("sense_p_upper", "p", ring=True, strips=[
@@ -214,9 +214,12 @@ PAIRS += [(f"bl{c}", f"blb{COLUMNS - 1 - c}") for c in range(COLUMNS)]
 PAIRS += [(f"cs{c}{suffix}", f"cs{COLUMNS - 1 - c}{suffix}") for c in range(COLUMNS // 2) for suffix in ("", "b")]
 MIRROR = {net: other for one, other in PAIRS for net, other in ((one, other), (other, one))}
 
-# The data lines' lanes sit between the two bitline lanes of an outer column, so each couples
-# alike to BL and BLB of that column.
-FIXED_LANES = {"dl": 2}
+# Lanes by slot, left of the centre line; a pair's partner or a shared net's second lane takes
+# the mirror slot. The data lines' lanes sit between the two bitline lanes of an outer column,
+# so each couples alike to BL and BLB of that column. In the amplifier, SAE takes the centre
+# lane, the tail the lanes between the supplies and the sense lanes, and no two moving nets
+# share a side.
+FIXED_LANES = {"dl": 2, "sae": 8, "tail": 4, "sense_dl": 6, "x_dl": 5}
 
 # Nets that move while the amplifier decides never take a lane beside a data line's.
 NOISY = {"sae", "tail", "sense_dl", "sense_dlb", "x_dl", "x_dlb"}
@@ -225,7 +228,7 @@ NOISY = {"sae", "tail", "sense_dl", "sense_dlb", "x_dl", "x_dlb"}
 LANE_SPLITS = {"vss": ("zone", 4), "vdd": ("zone", 5)}
 
 # Shared nets that get a lane on each side rather than one on the centre line.
-DOUBLED = ["vdd", "vss", "sae", "wenb"]
+DOUBLED = ["vdd", "vss", "wenb"]
 
 
 def mirror_key(key):
@@ -614,18 +617,21 @@ def build():
     # lanes between places
     top_edge = 0.0
     ends = {}
+    def reached(net, first, last):
+        return [track for (place, key), track in tracks.items() if base(key) == net and first <= index_of[place] <= last]
+
     for net, spans in lanes.items():
         for x, first, last in spans:
-            reached = [track for (place, key), track in tracks.items()
-                       if base(key) == net and first <= index_of[place] <= last]
-            high, low = max(reached), min(reached)
+            # a pair's two lanes run as far as each other, so each sees the same neighbours
+            both = reached(net, first, last) + reached(mirror_key(net), first, last)
+            high, low = max(both), min(both)
             if net in BITLINES:
                 # every bitline lane reaches as far down, so a data line's lane beside a pair
                 # runs along both of them alike
                 low = min(track for (place, key), track in tracks.items() if key in BITLINES)
             ends.setdefault(net, (x, high, low))
             draw.box("met3", x - LANE / 2, low - 0.2, x + LANE / 2, top_edge if net in BITLINES else high + 0.2)
-            for track in reached:
+            for track in reached(net, first, last):
                 draw.square("via2", x, track, 0.2)
 
     # tracks
@@ -859,7 +865,8 @@ def assign_lanes(stub_xs, order):
 
     for net, slot in FIXED_LANES.items():
         take((net, 0), slot)
-        take((mirror_key(net), 0), slots + 1 - slot)
+        if slot != middle:
+            take((mirror_key(net), 0), slots + 1 - slot)
     for key in sorted(wanted, key=lambda key: (wanted[key][0] - wanted[key][1], key)):
         net, part = key
         if any(first == wanted[key][0] and last == wanted[key][1] for _, first, last in found.get(net, [])):
