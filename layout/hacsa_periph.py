@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Layout of hacsa_periph, the periphery of one bit, drawn with klayout.db."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -49,7 +48,6 @@ SHORT_CONTACT = 0.6
 SWITCH_ZONES = (("zone", 1), ("zone", 2))
 WELL_GAP = 0.7
 BAND_EDGE = 0.45
-DEBUG = os.environ.get("LAYOUT_DEBUG")
 
 
 class Strip:
@@ -523,8 +521,6 @@ def build():
             below_row = next((row for row, side in members if side == "above"), None)
             bottom_clear = pad_clearance(ROWS[below_row]) + 0.3 if below_row is not None else BAND_EDGE
             y = first - max(count - 1, 0) * TRACK_PITCH - bottom_clear
-            if DEBUG:
-                print(f"band {number:2d} {first:8.2f} {y:8.2f} tracks {count}")
         else:
             row = ROWS[number]
             if previous is not None and previous[0] == "zone":
@@ -560,8 +556,6 @@ def build():
             above_bottom = bottom
             if row.ring:
                 ring_rows.append((row, bottom))
-            if DEBUG:
-                print(f"{row.name:24s} {bottom:8.2f} {bottom + row.height:8.2f} tracks {count}")
         previous = place
 
     pfets = [(row, bottom) for row, bottom in ring_rows if row.kind == "p"]
