@@ -47,11 +47,11 @@ xprecharge_tail2 tail sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 
 
 * output buffers
 * The first inverter switches low, so the dip of the losing output never reaches the latch.
-xbuffer_p_set set sense_dl vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as wide as its nfet, for a fast rising set; the dip of the losing output still stays under its threshold
+xbuffer_p_set set sense_dl vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as wide as its nfet, for a fast rising set
 xbuffer_n_set set sense_dl vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ up by half for about 9 fF of wire on set, same ratio to keep the threshold
 xbuffer_p_set_b set_b set vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ shares the diffusion of the set device
 xbuffer_n_set_b set_b set vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ shares the diffusion of the set device
-xbuffer_p_reset reset sense_dlb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as wide as its nfet, for a fast rising reset; the dip of the losing output still stays under its threshold
+xbuffer_p_reset reset sense_dlb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as wide as its nfet, for a fast rising reset
 xbuffer_n_reset reset sense_dlb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ up by half for about 9 fF of wire on reset, same ratio to keep the threshold
 xbuffer_p_reset_b reset_b reset vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ shares the diffusion of the reset device
 xbuffer_n_reset_b reset_b reset vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ shares the diffusion of the reset device

@@ -106,10 +106,6 @@ class Row:
         return any(strip.tight(k) for strip in self.strips for k in range(len(strip.gates)))
 
 
-def device(width, drain, gate, source, length=0.15):
-    return Strip(width, [source, drain], [gate], length)
-
-
 def dummy(width, net, length=0.15):
     return Strip(width, [net, net], [net], length)
 
@@ -160,7 +156,6 @@ ROWS = [
         Strip(2, ["blb0", "dlb", "blb1"], ["cs0", "cs1"], strap=False),
         Strip(2, ["bl2", "dl", "bl3"], ["cs2", "cs3"], strap=False),
         Strip(2, ["blb2", "dlb", "blb3"], ["cs2", "cs3"], strap=False)]),
-    # A shorted dummy balances each lone device, so that both data lines see the same row.
     Row("data_precharge_write_p", "p", [
         # The enable inverter is split in two halves at the ends, so both data lines see it alike.
         Strip(0.42, ["wenb", "vdd"], ["wen"]),
@@ -214,9 +209,8 @@ MIRROR = {net: other for one, other in PAIRS for net, other in ((one, other), (o
 
 # Lanes by slot, left of the centre line; a pair's partner or a shared net's second lane takes
 # the mirror slot. The data lines' lanes sit between the two bitline lanes of an outer column,
-# so each couples alike to BL and BLB of that column. In the amplifier, SAE takes the centre
-# lane, the tail the lanes between the supplies and the sense lanes, and no two moving nets
-# share a side.
+# so each couples alike to BL and BLB of that column. In the amplifier SAE takes the centre
+# lane, away from the sense lanes, and the tail's two lanes lie next to the supplies'.
 FIXED_LANES = {"dl": 2, "sae": 8, "tail": 4, "sense_dl": 6, "x_dl": 5}
 
 # Nets that move while the amplifier decides never take a lane beside a data line's.
@@ -286,14 +280,11 @@ class Block:
                 draw.square("licon", centre, y, CONTACT)
             li_low, li_high = licons[0] - CONTACT / 2 - 0.1, licons[-1] + CONTACT / 2 + 0.1
             draw.box("li1", centre - CONTACT / 2, li_low, centre + CONTACT / 2, li_high)
-            if strip.strap:
-                mcons = spread(li_low, li_high, MCON_PITCH, CONTACT)
-                for y in mcons:
-                    draw.square("mcon", centre, y, CONTACT)
-                self.regions.append((index, net, centre, li_low, li_high,
-                                     mcons[0] - CONTACT / 2 - 0.06, mcons[-1] + CONTACT / 2 + 0.06))
-            else:
-                raise AssertionError
+            mcons = spread(li_low, li_high, MCON_PITCH, CONTACT)
+            for y in mcons:
+                draw.square("mcon", centre, y, CONTACT)
+            self.regions.append((index, net, centre, li_low, li_high,
+                                 mcons[0] - CONTACT / 2 - 0.06, mcons[-1] + CONTACT / 2 + 0.06))
 
         # Pads of a strip right of the centre line, and of a gate right of it in a strip that
         # spans it, count from the strip's right end, so that every pad has the height of its
@@ -385,14 +376,13 @@ def ring_x():
     return CENTRE - max(row.span for row in ROWS if row.ring) / 2 - TAP_GAP - TAP
 
 
-def tap_ring(draw, top_row, bottom_row, well_low, well_high):
-    """Bars above the upper pfet row and below the lower core row, and columns down both sides,
-    n-tap in the well and p-tap below it."""
+def tap_ring(draw, upper_top, lower_bottom, well_low, well_high):
+    """Bars above the upper pfet row and below the lower core row, clear of their gate pads, and
+    columns down both sides, n-tap in the well and p-tap below it. The columns are contacted by
+    the rows' own taps, which they take in."""
     left, right = ring_x(), WIDTH - ring_x()
-    upper_top, lower_bottom = top_row, bottom_row
-    bar = RING_BAR
-    top_bar = (upper_top + RING_CLEAR, upper_top + RING_CLEAR + bar)
-    bottom_bar = (lower_bottom - RING_CLEAR - bar, lower_bottom - RING_CLEAR)
+    top_bar = (upper_top + RING_CLEAR, upper_top + RING_CLEAR + RING_BAR)
+    bottom_bar = (lower_bottom - RING_CLEAR - RING_BAR, lower_bottom - RING_CLEAR)
     middle = (well_low + well_high) / 2
     pieces = [("nsdm", [(left, top_bar[0], right, top_bar[1]), (left, middle + 0.4, left + TAP, top_bar[1]),
                         (right - TAP, middle + 0.4, right, top_bar[1])]),
@@ -402,13 +392,12 @@ def tap_ring(draw, top_row, bottom_row, well_low, well_high):
         for x0, y0, x1, y1 in boxes:
             draw.box("tap", x0, y0, x1, y1)
             draw.box(implant, x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
-            horizontal = x1 - x0 > y1 - y0
-            if horizontal:
+            if x1 - x0 > y1 - y0:
                 y = (y0 + y1) / 2
                 for x in spread(x0 + 0.06, x1 - 0.06, 0.51, CONTACT):
                     draw.square("licon", x, y, CONTACT)
                 draw.box("li1", x0 + 0.06, y - CONTACT / 2 - 0.08, x1 - 0.06, y + CONTACT / 2 + 0.08)
-            # the columns are contacted by the rows' own taps
+
     # the n-tap bar and columns sit in the pfet rows' well
     draw.box("nwell", left - 0.2, well_high, right + 0.2, top_bar[1] + 0.2)
     draw.box("nwell", left - 0.2, middle + 0.2, left + TAP + 0.23, well_high)

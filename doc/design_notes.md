@@ -50,9 +50,9 @@ through two inverters each, and Q is driven from the latch.
 | tail | 4 x 2/0.15 | 0.19 ns decision at 100 mV, typical, on the schematic |
 | input pair | 4 x 4/0.3 a side | cut from 4 x 6/0.3 for power, 3.7 to 4.0 mV offset sigma drawn, even finger count for the common-centroid layout |
 | latch nfets (nfet_01v8_lvt) | 4 x 4/0.15 a side | scaled with the input pair, keeps regeneration alive at ss, cold |
-| latch pfets | 2 x 2/0.15 a side | restore the high side, almost no offset weight |
+| latch pfets | 4 x 1/0.15 a side | restore the high side, almost no offset weight; 1 um fingers for two common-centroid rows |
 | precharge, four inner nodes | 1/0.15 | settle each node to VDD in the low phase |
-| tail precharge | 1/0.15 | pulls the tail to VDD while SAE is low, so every strobe starts from the same state |
+| tail precharge | 2 x 0.5/0.15 | pulls the tail to VDD while SAE is low, so every strobe starts from the same state; one finger at each end of the core |
 
 The offset budget is 2.5 mV for the input pair and 2.3 mV for the rest. Each pair's weight was
 found by shifting one side's threshold by 5 mV and repeating the trim search at tt.
@@ -72,13 +72,28 @@ about 3.4 mV. The drawn block at 16 um gave 3.67 to 3.96 mV over the five corner
 run of the first 16 um drawing gave 3.25 mV at sf (sim offset at 669a63e); we read that as a
 low draw of 40 samples, since the five corners of the CI agree with each other.
 
+The compact drawing (see the drawn periphery) gave 4.20 mV at tt and 4.29 mV at sf over 40 samples
+(sim offset at 5092470), over the 4 mV ceiling, and 3.83 and 3.81 mV with another draw
+(`--seed 101`). With that draw the 94.64 um drawing gave 3.89 and 3.85 mV, so the compact drawing
+adds a few percent. Its x nodes carry 7 fF less wire each, which shortens the input pair's
+integration before the latch turns on. On a copy of the extracted netlist, 7 fF added to each x
+node took the offset of every one of 20 samples at sf about 5% closer to zero. Each extraction
+also orders its devices differently and so draws a different set of samples: the 20-sample row of
+hacsa_periph gave 3.41 to 3.48 mV at 735d514 and 4.54 to 4.59 mV at 5092470 with the same core.
+
 The latch nfets carry a large weight because the input pair runs at a high overdrive with its
 gates near VDD, so there is little gain before the latch turns on. A longer latch made the weight
 larger and the decision slower, so we went to short, wide low-Vt devices.
 
-The output inverters and the SR latch were first sized for gate loads only. On the drawn block
-they drive 8 to 15 fF of wire each, so they were widened (set and reset inverters 1.26/3 um, the
-next inverters and the SR latch's pfets 2.5 um with 3 um nfet stacks, the Q pull-down 3 um).
+The output inverters and the SR latch were first sized for gate loads only. On the first drawn
+block they drove 8 to 15 fF of wire each, so they were widened (set and reset inverters 1.26/3 um,
+the next inverters and the SR latch's pfets 2.5 um with 3 um nfet stacks, the Q pull-down 3 um).
+The compact drawing left them 6 to 10 fF, and the path from the decision to Q was still 0.33 ns
+at tt, most of it in the rising edges. Every pfet of the path is now 3 um (set and reset
+inverters, set_b and reset_b inverters, the SR latch) and the Q pull-up is two 3 um fingers at
+the end of the latch's strip. The nfets kept their sizes. With 100 mV at tt, Q now follows the
+decision by 0.239 ns when it rises and 0.201 ns when it falls (the sense bench with the output
+path's nodes saved, at 5092470).
 
 | Figure | Run | tt | ss, -40 C, 1.62 V |
 |---|---|---|---|
@@ -91,6 +106,9 @@ next inverters and the SR latch's pfets 2.5 um with 3 um nfet stacks, the Q pull
 | offset sigma, 40 samples, worst corner, drawn block | CI of 5a608ab | | 2.78 mV at sf |
 | SAE to decision, 5 mV, drawn block, 16 um core | sim sense at 40da7b9 | | 0.537 ns |
 | offset sigma, 40 samples, worst corner, drawn block, 16 um core | CI of 0107bbc | 3.96 mV | 3.67 mV |
+| SAE to decision, 5 mV, compact drawing | sim sense at 5092470 | 0.333 ns | 0.562 ns |
+| SAE to decision, 100 mV, compact drawing | sim sense at 5092470 | 0.216 ns | 0.333 ns |
+| SAE to Q, 100 mV, compact drawing | sim sense at 5092470 | 0.454 ns | 0.711 ns |
 
 The drawn block is slower than its schematic because the amplifier's four inner nodes and its
 tail carry 27 to 28 fF of wire each (see the drawn periphery below). The decision at ss, -40 C with
@@ -194,45 +212,103 @@ with the drawn periphery (sim control at afdfda7).
 ## Drawn periphery
 
 layout/hacsa_periph.py draws one bit's periphery with klayout.db: four bitline precharges, the
-data-line precharge, the column switch, the write driver and the sense amplifier, 10.12 um wide
+data-line precharge, the column switch, the write driver and the sense amplifier, within 10.12 um
 (four cell pitches of an estimated 2.6 um cell, the bitline pairs entering on 2.6 um) and
-94.64 um tall. Devices sit in rows of strips, each strip one diffusion, and nets run on met2
-tracks across the rows and met3 lanes between them. The input pair is a cross-coupled quad (A A B
-B over B B A A) with a dummy at each end of both rows. The amplifier is drawn as a mirror image of
-itself about the block's centre line, with DL and DLB, and each latch pair's two sides, exchanged.
+58.68 um tall. The first drawing, with the same devices, was 94.64 um tall.
+
+Devices sit in rows of strips, each strip one diffusion, with a well tap at both ends of every
+row. Sources and drains are strapped in met1, and the met2 tracks that join them run over the
+devices rather than in bands between the rows. The gate pads of a row face a band of met2 tracks,
+and two rows whose pads face each other share one band, with the upper row's nets on the upper
+levels so that no two stubs pass each other. Met3 lanes join a net's tracks from row to row.
+Every track and lane has its mirror image about the centre line, with DL and DLB, each pair's two
+sides, and the columns 0 and 3 (1 and 2) exchanged. Shorted dummies have their gates tied to
+their own diffusion on li1, so they need no tracks.
+
+| Rows, top down | Devices |
+|---|---|
+| bitline precharge | three pfets a column, gates on PCHB |
+| column switch, p and n | one strip for each two columns of BL or BLB, DL or DLB in the middle |
+| data-line precharge and write pull-ups | the write driver's pfets either side of the precharge |
+| write sinks | each 6 um sink folded into two 3 um fingers, the enable inverter split over both ends |
+| amplifier pfets, two rows | latch pfets A A B B over B B A A with vdd dummies, the inner nodes' precharges, the tail's precharge at both ends |
+| amplifier core, two rows | input pair and latch nfets stacked, A A B B over B B A A, the tail's switches at both ends |
+| output path, p and n | set and reset inverters, SR latch, Q driver |
+
+The amplifier is one group of four rows inside a tap ring: n-tap around the two pfet rows and
+p-tap around the two core rows, changing over where the well ends in the band between them. On
+each side of a core row the input pair's two fingers hold the latch nfets' two fingers between
+them (tail, x, sense, x, tail), so the input pair and the latch nfets are both common-centroid in
+the same two rows, with a tail dummy at each end. The tail's four switches sit at the ends of the
+core rows, below the two halves of its precharge at the ends of the lower pfet row. The tail
+precharge stays in. Removed from copies of the macro decks at 1e6a78f it saved about 12 uW and
+cost 23 mV of split at tt, and it keeps the tail at a known level at the start of every strobe.
+
+A net whose track runs from its lane on one side to its devices on the other crosses its
+partner's mirror image. Such a pair lies on two adjacent levels between two supply tracks, so
+each net sees its partner and one shield whichever of the two is on top, and each runs its
+stubs on to the farther of the two tracks, so both carry the same met1. Without the shields the
+net nearer to SAE's track took 0.36 fF more of SAE than its partner, and the amplifier had a
+systematic offset of about -15 mV.
+
+The offset is sensitive to the data lines' own capacitance. On a copy of the extracted netlist
+0.3 fF more on DL moved the systematic offset from -0.39 to -2.11 mV and 0.3 fF more on DLB to
++1.48 mV, so DL and DLB are held to within 0.05 fF of each other. That is why the write driver's
+enable inverter is split into two halves at the two ends of its rows, and why the two lanes of a
+pair always run equally far.
+
+In the switch rows each source and drain is contacted only within 0.6 um of its own track, so
+the li1 of a bitline and of a data line hardly face each other. DL's lane runs between BL0's and
+BLB0's lanes and DLB's between BL3's and BLB3's, all bitline lanes reach equally far down, and in
+the switch rows DL's tracks cross the lanes of BLB2 and DLB's the lanes of BL1 as well. SAE, the
+tail and the amplifier's inner nodes never take a lane next to a data line's, and SAE takes the
+centre lane.
 
 | Check | Run | Result |
 |---|---|---|
-| signoff drc, lvs, pex of hacsa_periph, and its layout fault caught | CI of 5a608ab | passed |
-| kit's full KLayout deck, front-end rules on | CI of 5a608ab (`make layout-drc`) | 0 errors |
-| offset sigma, 20 samples, tt and sf | CI of 5a608ab | 2.78 to 2.80 mV |
-| systematic offset, mismatch off | CI of 5a608ab | +0.39 mV at tt, -0.08 mV at sf |
+| signoff drc, lvs, pex of hacsa_periph, and its layout fault caught | signoff run signoff/hacsa_periph.toml at 5092470 | passed |
+| kit's full KLayout deck, front-end rules on | `make layout-drc` at 5092470 | 0 errors |
+| offset sigma, 20 samples, tt and sf | signoff run signoff/hacsa_periph.toml at 5092470 | 4.54 to 4.59 mV |
+| systematic offset, mismatch off | signoff run signoff/hacsa_periph.toml at 5092470 | +0.23 mV at tt, -0.08 mV at sf |
 
 Wire capacitance of the extracted block (Magic, wiring only), summed per net, first at a251973
-with the 24 um core and then at 40da7b9 with the 16 um core, half straps and packed bands:
+with the 24 um core, then at 40da7b9 with the 16 um core, half straps and packed bands, and at
+5092470 with the compact drawing:
 
-| Net | a251973 (fF) | 40da7b9 (fF) |
-|---|---|---|
-| tail | 28.2 | 20.1 |
-| sense_dl, sense_dlb | 27.2, 27.2 | 22.0, 22.1 |
-| x_dl, x_dlb | 27.2, 27.3 | 18.7, 18.7 |
-| dl, dlb | 26.3, 26.4 | 22.3, 22.4 |
-| sae | 22.0 | 18.4 |
-| stored, stored_b | 12.9, 14.9 | 11.7, 13.4 |
-| set_b, reset_b | 11.3, 11.3 | 10.1, 10.1 |
-| set, reset | 9.1, 9.2 | 8.5, 8.7 |
-| q | 7.7 | 7.3 |
+| Net | a251973 (fF) | 40da7b9 (fF) | 5092470 (fF) |
+|---|---|---|---|
+| tail | 28.2 | 20.1 | 21.9 |
+| sense_dl, sense_dlb | 27.2, 27.2 | 22.0, 22.1 | 20.3, 20.3 |
+| x_dl, x_dlb | 27.2, 27.3 | 18.7, 18.7 | 11.7, 11.7 |
+| dl, dlb | 26.3, 26.4 | 22.3, 22.4 | 24.6, 24.6 |
+| sae | 22.0 | 18.4 | 14.5 |
+| stored, stored_b | 12.9, 14.9 | 11.7, 13.4 | 7.8, 9.6 |
+| set_b, reset_b | 11.3, 11.3 | 10.1, 10.1 | 6.4, 6.5 |
+| set, reset | 9.1, 9.2 | 8.5, 8.7 | 8.2, 8.3 |
+| q | 7.7 | 7.3 | 7.2 |
 
-We first read most of the inner nodes' wire as the met1 straps over each 6 um finger. Measured,
-they are a smaller share: with the 6 um fingers strapped over their lowest two contacts only,
-the inner nodes went from 27 to 28 fF to 21 to 25 fF. Packing the bands and half-strapping every
-wide strip took the block from 107.1 to 94.6 um tall, and the inner nodes down by only 5 to 7% more.
-The rest is spread over the met2 tracks, the met3 lanes and their crossings, with no large part
-left to remove.
+The amplifier's moving nets (tail, SAE and the four inner nodes) carry 100 fF of wire against
+120 fF before. That is less than the cut in height suggests, because the lanes that join the
+pfet rows, the core rows and the output rows still run the height of the amplifier, and a
+crossing pair's shields add to the data lines and the sense nodes. Of three lane orders tried,
+SAE on the centre lane with the tail's two lanes between the supplies and the x lanes gave the
+least wire on these nets (100 fF against 107 and 108 fF).
 
-The half straps leave the upper half of each source and drain on li1 alone. The extraction gives
-capacitance only, so that resistance is in no figure here. By hand it is about 50 ohm on a 4 um
-core finger and about 75 ohm on a 6 um write-driver finger.
+Coupling of the data lines to the bitlines (fF), summed over the extracted coupling capacitors:
+
+| | bl0 | blb0 | bl1 | blb1 | bl2 | blb2 | bl3 | blb3 |
+|---|---|---|---|---|---|---|---|---|
+| dl, 1e6a78f | 1.706 | 1.194 | 1.223 | 0.094 | 0.981 | 0.018 | 0.968 | 0.000 |
+| dlb, 1e6a78f | 0.000 | 0.968 | 0.018 | 0.984 | 0.097 | 1.223 | 1.151 | 1.659 |
+| dl, 5092470 | 0.889 | 0.905 | 0.144 | 0.101 | 0.143 | 0.077 | 0.073 | 0.009 |
+| dlb, 5092470 | 0.010 | 0.045 | 0.075 | 0.144 | 0.102 | 0.117 | 0.896 | 0.889 |
+
+Each data line now couples to BL and BLB of every column within 0.07 fF of each other (0.016,
+0.043, 0.066 and 0.064 fF for DL in columns 0 to 3), against 0.5 to 1.1 fF before, so the data of
+the half-selected columns no longer moves the split. DL takes 0.9 fF of column 0 and DLB of
+column 3 from their lanes. One line of every column falls by about the same amount in a read,
+whether the column is read or half-selected, so that term is the same for DL and DLB in every
+read. SAE couples 0.37 fF to each data line (1.95 fF before) and the tail 0.62 fF (1.35 fF).
 
 ## Power
 
@@ -305,6 +381,13 @@ With the 16 um core the wire of the eight peripheries costs 132 uW, and the limi
 a change (moving the tail devices beside the latch pfets took 11 fF off SAE and added 2 to 3 fF
 to each x and sense node in a trial extraction, an estimated 5 uW in all). Closing the row needs less charge per cycle in the circuit, for
 example on the tail, which is pulled to VDD and discharged on every read.
+
+The compact drawing brought the macro to 0.689 mW (sim power at 5092470), 16 uW less than with
+the 94.64 um drawing, and the row stays on signoff/pending. scripts/power_split.py on that run
+gives 348.5 uW for the eight peripheries (357.3 uW before), 26.3 uW for SAE (29.8 uW) and 16.8 uW
+for WEN (19.3 uW), the rest within 1.5 uW of the split above. The amplifier's moving nets lost
+20 fF of wire a bit, worth about 13 uW in eight bits, and the wider output path gave back a few
+uW of it.
 
 ## Read-path model
 
