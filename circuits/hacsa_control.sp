@@ -112,24 +112,25 @@ xp_sae sae strobe_b vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 
 xn_sae sae strobe_b vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half the pfet
 
 * word-line replica
-* One 2-4 line and one word-line driver at half scale, every device and load halved, with 25%
-* more load than the real ones, so pchb falls only after every word line is down. Half scale
-* keeps the timing and halves the energy.
-xn_replica_wlen replica_line_b wlen replica_n1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the 2-4 predecoder stack
-xn_replica_stack1 replica_n1 vdd replica_n2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the 2-4 predecoder stack
-xn_replica_stack2 replica_n2 vdd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the 2-4 predecoder stack
-xp_replica_wlen replica_line_b wlen vdd vdd sky130_fd_pr__pfet_01v8 w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ half the 2-4 predecoder
-xc_replica_line vdd replica_line_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pfet gate load like the NOR pfets, seven NOR inputs and 12 fF of wire, plus 25%, halved
-xp_replica_nor_q replica_nor_p vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the driver NOR, 3-8 input held selected
-xp_replica_nor_p replica_select replica_line_b replica_nor_p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the driver NOR
-xn_replica_nor replica_select replica_line_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half the driver NOR
-xp_replica_mid replica_select_b replica_select vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the driver NAND
-xp_replica_cut replica_select_b wlon vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the driver NAND
-xn_replica_mid replica_select_b replica_select replica_mid_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the driver NAND
-xn_replica_cut replica_mid_n wlon vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the driver NAND
-xp_replica_out replica_wl replica_select_b vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ half the driver output
-xn_replica_out replica_wl replica_select_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half the driver output
-xc_replica_wl vss replica_wl vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=2 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ nfet gate load like the access gates, 60 fF, half a word line plus 25%
+* One 2-4 line and one word-line driver at quarter scale, every device and load a quarter of the
+* real one's, with 25% more load, so pchb falls only after every word line is down. It runs in
+* writes only: a read's word line is cut long before the clock falls.
+xn_replica_wlen replica_line_b wlen replica_n1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter of the 2-4 predecoder stack
+xn_replica_write replica_n1 we_latched replica_n2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter of the 2-4 predecoder stack
+xn_replica_stack replica_n2 vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter of the 2-4 predecoder stack
+xp_replica_wlen replica_line_b wlen vdd vdd sky130_fd_pr__pfet_01v8 w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34 $ quarter of the 2-4 predecoder
+xp_replica_write replica_line_b we_latched vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ quarter of an address pfet, holds the line high in reads
+xc_replica_line vdd replica_line_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pfet gate load like the NOR pfets, seven NOR inputs and 12 fF of wire, plus 25%, a quarter
+xp_replica_nor_q replica_nor_p vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of the driver NOR, 3-8 input held selected
+xp_replica_nor_p replica_select replica_line_b replica_nor_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of the driver NOR
+xn_replica_nor replica_select replica_line_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrowest nfet, twice the length for a quarter of the driver NOR's
+xp_replica_mid replica_select_b replica_select vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ quarter of the driver NAND
+xp_replica_cut replica_select_b wlon vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of the driver NAND
+xn_replica_mid replica_select_b replica_select replica_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of the driver NAND
+xn_replica_cut replica_mid_n wlon vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of the driver NAND
+xp_replica_out replica_wl replica_select_b vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ quarter of the driver output
+xn_replica_out replica_wl replica_select_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ quarter of the driver output
+xc_replica_wl vss replica_wl vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=2 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ nfet gate load like the access gates, a quarter of a word line plus 25%
 
 * bitline precharge, pchb = CLK1 | replica_wl
 xp_replica_wl_b replica_wl_b replica_wl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one NAND input, 13 fF
@@ -140,53 +141,45 @@ xn_pchb_replica pchb replica_wl_b pchb_n vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 
 xn_pchb_clock pchb_n clk1b_precharge vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as the stack top
 
 * column-select replica
-* One column of the decoder at half scale, each select line loaded by 12 switch gates (half of
-* the 16 real ones and 8 more for the 17 fF of wire) and driven by output devices a sixth of the
-* decoder's, so the replica never opens before the switch.
-xn_replica_csen replica_sel_b csen replica_m1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half the column decoder stack
-xn_replica_cs1 replica_m1 vdd replica_m2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half the column decoder stack
-xn_replica_cs2 replica_m2 vdd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half the column decoder stack
-xp_replica_csen replica_sel_b csen vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the column decoder
-xp_replica_a1 replica_sel_b vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drain load of the address pfets, held off
-xp_replica_a0 replica_sel_b vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drain load of the address pfets, held off
-xp_replica_cs_out replica_cs replica_sel_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the column decoder
-xn_replica_cs_out replica_cs replica_sel_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a sixth of the decoder's, so the replica falls last
-xp_replica_mid_cs replica_sel replica_sel_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the column decoder
-xn_replica_mid_cs replica_sel replica_sel_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half the column decoder
-xp_replica_csb_out replica_csb replica_sel vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a sixth of the decoder's, so the replica rises last
-xn_replica_csb_out replica_csb replica_sel vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ half the column decoder
+* One column of the decoder at quarter scale, in writes only, each select line loaded by 6 switch
+* gates (a quarter of the 16 real ones and 8 more for the 17 fF of wire) and driven by output
+* devices a twelfth of the decoder's, so the replica never opens before the switch.
+xn_replica_csen replica_sel_b csen replica_m1 vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ quarter of the column decoder stack
+xn_replica_cs_write replica_m1 we_latched replica_m2 vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ quarter of the column decoder stack
+xn_replica_cs_stack replica_m2 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ quarter of the column decoder stack
+xp_replica_csen replica_sel_b csen vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of the column decoder
+xp_replica_a1 replica_sel_b we_latched vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ address pfet, holds the replica off in reads
+xp_replica_a0 replica_sel_b vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drain load of an address pfet, held off
+xp_replica_cs_out replica_cs replica_sel_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter of the column decoder
+xn_replica_cs_out replica_cs replica_sel_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ a twelfth of the decoder's, so the replica falls last
+xp_replica_mid_cs replica_sel replica_sel_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ quarter of the column decoder
+xn_replica_mid_cs replica_sel replica_sel_b vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ quarter of the column decoder
+xp_replica_csb_out replica_csb replica_sel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a twelfth of the decoder's, so the replica rises last
+xn_replica_csb_out replica_csb replica_sel vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ quarter of the column decoder
 xc_replica_cs0 vss replica_cs vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a switch nfet's gate
 xc_replica_cs1 vss replica_cs vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a switch nfet's gate
 xc_replica_cs2 vss replica_cs vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a switch nfet's gate
 xc_replica_cs3 vss replica_cs vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a switch nfet's gate
 xc_replica_cs4 vss replica_cs vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a switch nfet's gate
 xc_replica_cs5 vss replica_cs vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a switch nfet's gate
-xc_replica_cs6 vss replica_cs vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a switch nfet's gate
-xc_replica_cs7 vss replica_cs vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a switch nfet's gate
-xc_replica_cs8 vss replica_cs vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a switch nfet's gate
-xc_replica_cs9 vss replica_cs vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a switch nfet's gate
-xc_replica_cs10 vss replica_cs vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a switch nfet's gate
-xc_replica_cs11 vss replica_cs vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a switch nfet's gate
 xc_replica_csb0 vdd replica_csb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ a switch pfet's gate
 xc_replica_csb1 vdd replica_csb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ a switch pfet's gate
 xc_replica_csb2 vdd replica_csb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ a switch pfet's gate
 xc_replica_csb3 vdd replica_csb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ a switch pfet's gate
 xc_replica_csb4 vdd replica_csb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ a switch pfet's gate
 xc_replica_csb5 vdd replica_csb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ a switch pfet's gate
-xc_replica_csb6 vdd replica_csb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ a switch pfet's gate
-xc_replica_csb7 vdd replica_csb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ a switch pfet's gate
-xc_replica_csb8 vdd replica_csb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ a switch pfet's gate
-xc_replica_csb9 vdd replica_csb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ a switch pfet's gate
-xc_replica_csb10 vdd replica_csb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ a switch pfet's gate
-xc_replica_csb11 vdd replica_csb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ a switch pfet's gate
 
-* data-line precharge, dpchb = CLK1 | replica_cs | not replica_csb
-xp_replica_cs_b replica_cs_b replica_cs vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one NAND input, 7 fF
-xn_replica_cs_b replica_cs_b replica_cs vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ half the pfet
-xp_dpchb_clock dpchb clk1b_precharge vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ precharge off, 57 fF in 50 ps, before the switch closes
+* data-line precharge, dpchb = CLK1 | replica_cs | not replica_csb | sae
+* The amplifier's reset lifts its inputs through their gates, so the data lines are precharged only
+* once SAE is down. sae joins replica_cs in a NOR ahead of the dpchb stack.
+xp_dpchb_cs dpchb_cs_p replica_cs vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked pair into one NAND input, 9 fF
+xp_dpchb_sae replica_cs_b sae dpchb_cs_p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sae is the late input in reads, so it sits at the output
+xn_dpchb_cs replica_cs_b replica_cs vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ precharge off, not timed
+xn_dpchb_sae replica_cs_b sae vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small load on SAE
+xp_dpchb_clock dpchb clk1b_precharge vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ precharge off, 70 fF, before the switch closes
 xp_dpchb_replica dpchb replica_cs_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ only holds dpchb high after CLK1 falls
 xp_dpchb_replica_b dpchb replica_csb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ only holds dpchb high after CLK1 falls
-xn_dpchb_replica_b dpchb replica_csb dpchb_n1 vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ precharge on, a 3-stack into 57 fF in 80 ps
+xn_dpchb_replica_b dpchb replica_csb dpchb_n1 vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ precharge on, a 3-stack into 70 fF
 xn_dpchb_replica dpchb_n1 replica_cs_b dpchb_n2 vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ as the stack top
 xn_dpchb_clock dpchb_n2 clk1b_precharge vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ as the stack top
 .ends hacsa_control
