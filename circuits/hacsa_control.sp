@@ -14,7 +14,7 @@ xn_second out mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1
 * clocks, so neither load slows the other's edge. clki has a branch of its own as well.
 xp_clk1b_latch clk1b_latch clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ opening edge, not critical
 xn_clk1b_latch clk1b_latch clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ closing edge, 25 fF in 20 ps
-xp_clk1b_precharge clk1b_precharge clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ precharge-on edge waits for the replicas anyway
+xp_clk1b_precharge clk1b_precharge clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ precharge-on edge waits for the replicas anyway
 xn_clk1b_precharge clk1b_precharge clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ precharge-off edge, 40 fF in 25 ps
 xp_clkib clkib clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the 9 um clki inverter
 xn_clkib clkib clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ rising-clock edge, 14 fF in 20 ps
@@ -42,8 +42,8 @@ xp_lclk_bit lclk bit_quiet vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as
 xn_lclk_bit lclk bit_quiet lclk_a vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ opening edge, a 3-stack into 80 fF in about 0.1 ns
 xn_lclk_row lclk_a row_quiet lclk_b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the stack top
 xn_lclk_clk lclk_b clk1b_latch vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the stack top
-xp_lclkb lclkb lclk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ opening edge, 50 fF
-xn_lclkb lclkb lclk vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ closing edge, 50 fF in 25 ps
+xp_lclkb lclkb lclk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ opening edge, 50 fF
+xn_lclkb lclkb lclk vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ closing edge, 50 fF in 25 ps
 
 * word-line enable
 xn_wlen_clki wlen_b clki wlen_n1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 3-stack into the 42 fF output inverter
@@ -118,8 +118,8 @@ xn_sae sae strobe_b vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 p
 xn_replica_wlen replica_line_b wlen replica_n1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter of the 2-4 predecoder stack
 xn_replica_write replica_n1 we_latched replica_n2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter of the 2-4 predecoder stack
 xn_replica_stack replica_n2 vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter of the 2-4 predecoder stack
-xp_replica_wlen replica_line_b wlen vdd vdd sky130_fd_pr__pfet_01v8 w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34 $ quarter of the 2-4 predecoder
-xp_replica_write replica_line_b we_latched vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ quarter of an address pfet, holds the line high in reads
+xp_replica_wlen replica_line_b wlen vdd vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ quarter of the 2-4 predecoder
+xp_replica_write replica_line_b we_latched vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ quarter of an address pfet, holds the line high in reads
 xc_replica_line vdd replica_line_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pfet gate load like the NOR pfets, seven NOR inputs and 12 fF of wire, plus 25%, a quarter
 xp_replica_nor_q replica_nor_p vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of the driver NOR, 3-8 input held selected
 xp_replica_nor_p replica_select replica_line_b replica_nor_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of the driver NOR
@@ -176,10 +176,10 @@ xp_dpchb_cs dpchb_cs_p replica_cs vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=
 xp_dpchb_sae replica_cs_b sae dpchb_cs_p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sae is the late input in reads, so it sits at the output
 xn_dpchb_cs replica_cs_b replica_cs vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ precharge off, not timed
 xn_dpchb_sae replica_cs_b sae vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small load on SAE
-xp_dpchb_clock dpchb clk1b_precharge vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ precharge off, 70 fF, before the switch closes
+xp_dpchb_clock dpchb clk1b_precharge vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ precharge off, 70 fF, before the switch closes
 xp_dpchb_replica dpchb replica_cs_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ only holds dpchb high after CLK1 falls
 xp_dpchb_replica_b dpchb replica_csb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ only holds dpchb high after CLK1 falls
-xn_dpchb_replica_b dpchb replica_csb dpchb_n1 vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ precharge on, a 3-stack into 70 fF
-xn_dpchb_replica dpchb_n1 replica_cs_b dpchb_n2 vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ as the stack top
-xn_dpchb_clock dpchb_n2 clk1b_precharge vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ as the stack top
+xn_dpchb_replica_b dpchb replica_csb dpchb_n1 vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ precharge on, a 3-stack into 70 fF
+xn_dpchb_replica dpchb_n1 replica_cs_b dpchb_n2 vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ as the stack top
+xn_dpchb_clock dpchb_n2 clk1b_precharge vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ as the stack top
 .ends hacsa_control

@@ -14,7 +14,7 @@ xn_qb select qb vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.217
 xp_mid select_b select vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ end of a write, about 0.1 ns
 xp_cut select_b wlon vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ read cut, 30 fF of output gates up in 40 ps
 xn_mid select_b select mid_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2-stack pulls the output gate down in 40 ps, select is the late input
-xn_cut mid_n wlon vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as its stack partner
+xn_cut mid_n wlon vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as its stack partner
 
 * output
 xp_out wl select_b vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 32 cells' access gates, 17 fF and 77 ohm of wire in 50 ps
