@@ -2,18 +2,18 @@
 .subckt hacsa_col_decoder a0 a0b a1 a1b csen cs0 cs1 cs2 cs3 cs0b cs1b cs2b cs3b vdd vss
 
 * column 0
-xn_csen0 sel0b csen n0a vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ csen is the late input, 3-stack into 20 fF in 40 ps
+xn_csen0 sel0b csen n0a vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ csen is the late input, 3-stack into 25 fF in 105 ps
 xn_a1b_0 n0a a1b n0b vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same width as the stack top
 xn_a0b_0 n0b a0b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same width as the stack top
-xp_csen0 sel0b csen vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ opens the switch at the read cut, 25 fF in 30 ps
+xp_csen0 sel0b csen vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ opens the switch at the read cut, 25 fF in 100 ps
 xp_a1b_0 sel0b a1b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ address moves only in the low phase, not timed
 xp_a0b_0 sel0b a0b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ address moves only in the low phase, not timed
-xp_out0 cs0 sel0b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 16 switch nfets and 17 fF of wire, 68 fF, up in 50 ps
-xn_out0 cs0 sel0b vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ turns the switch nfets off in 30 ps at the cut
+xp_out0 cs0 sel0b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 16 switch nfets and wire, 70 fF, up in 120 ps
+xn_out0 cs0 sel0b vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ turns the switch nfets off in 60 ps at the cut
 xp_mid0 sel0 sel0b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ light stage ahead of the cs_b driver
 xn_mid0 sel0 sel0b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ falls fast, so cs_b rises close behind cs falling
-xp_outb0 cs0b sel0 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 16 switch pfets and 17 fF of wire, 90 fF, up in 35 ps at the cut
-xn_outb0 cs0b sel0 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ closes the switch pfets in 50 ps
+xp_outb0 cs0b sel0 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 16 switch pfets and wire, 65 fF, up in 90 ps at the cut
+xn_outb0 cs0b sel0 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ closes the switch pfets in 90 ps
 
 * column 1
 xn_csen1 sel1b csen n1a vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as column 0

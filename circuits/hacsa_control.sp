@@ -13,12 +13,12 @@ xn_second out mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1
 * CLK1 is made by two first inverters, one for the latch clock and one for the precharge
 * clocks, so neither load slows the other's edge. clki has a branch of its own as well.
 xp_clk1b_latch clk1b_latch clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ opening edge, not critical
-xn_clk1b_latch clk1b_latch clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ closing edge, 25 fF in 20 ps
-xp_clk1b_precharge clk1b_precharge clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ precharge-on edge waits for the replicas anyway
-xn_clk1b_precharge clk1b_precharge clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ precharge-off edge, 40 fF in 25 ps
+xn_clk1b_latch clk1b_latch clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ closing edge, 17 fF in 60 ps
+xp_clk1b_precharge clk1b_precharge clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ precharge-on edge, 28 fF in 120 ps
+xn_clk1b_precharge clk1b_precharge clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ precharge-off edge, 28 fF in 60 ps
 xp_clkib clkib clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the 9 um clki inverter
-xn_clkib clkib clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ rising-clock edge, 14 fF in 20 ps
-xp_clki clki clkib vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ five gate inputs, about 35 fF, in 40 ps
+xn_clkib clkib clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ rising-clock edge, 11 fF in 60 ps
+xp_clki clki clkib vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ five gate inputs, 31 fF, in 80 ps
 xn_clki clki clkib vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half the pfet
 
 * input latches
@@ -32,18 +32,18 @@ xp_row_clki row_p clki vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.5
 xp_row_wlen row_quiet wlen row_p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as its stack partner
 xn_row_clki row_quiet clki vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one NAND input, light load
 xn_row_wlen row_quiet wlen vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as the clki nfet
-xp_bit_wen bit_p wen vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked pair, opens the latches 0.1 ns after SAE falls
+xp_bit_wen bit_p wen vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked pair, opens the latches 0.2 ns after SAE falls
 xp_bit_sae bit_quiet sae bit_p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as its stack partner
 xn_bit_wen bit_quiet wen vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one NAND input, light load
 xn_bit_sae bit_quiet sae vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as the wen nfet
-xp_lclk_clk lclk clk1b_latch vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ closes 17 latches, about 70 fF, in 45 ps
+xp_lclk_clk lclk clk1b_latch vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ closes 17 latches, 55 fF, in 100 ps
 xp_lclk_row lclk row_quiet vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds lclk after CLK1 falls, not timed
 xp_lclk_bit lclk bit_quiet vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds lclk after CLK1 falls, not timed
-xn_lclk_bit lclk bit_quiet lclk_a vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ opening edge, a 3-stack into 80 fF in about 0.1 ns
+xn_lclk_bit lclk bit_quiet lclk_a vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ opening edge, a 3-stack into 55 fF in 160 ps
 xn_lclk_row lclk_a row_quiet lclk_b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the stack top
 xn_lclk_clk lclk_b clk1b_latch vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the stack top
-xp_lclkb lclkb lclk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ opening edge, 50 fF
-xn_lclkb lclkb lclk vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ closing edge, 50 fF in 25 ps
+xp_lclkb lclkb lclk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ opening edge, 40 fF in 0.28 ns, not timed
+xn_lclkb lclkb lclk vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ closing edge, 40 fF in 60 ps
 
 * word-line enable
 xn_wlen_clki wlen_b clki wlen_n1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 3-stack into the 42 fF output inverter
@@ -62,7 +62,7 @@ xn_wen_we wen_n2 we_latched vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 a
 xp_wen_clki wen_b clki vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turn-off edge, not critical
 xp_wen_ce wen_b ce_latched vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the clki pfet
 xp_wen_we wen_b we_latched vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the clki pfet
-xp_wen wen wen_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ eight write drivers and 17 fF of wire, 50 fF in 50 ps
+xp_wen wen wen_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ enable gates of eight write drivers and their wire, 210 fF, up in 0.46 ns
 xn_wen wen wen_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half the pfet
 
 * column-select enable
@@ -112,32 +112,33 @@ xp_sae sae strobe_b vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 
 xn_sae sae strobe_b vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half the pfet
 
 * word-line replica
-* One 2-4 line and one word-line driver at quarter scale, every device and load a quarter of the
-* real one's, with 25% more load, so pchb falls only after every word line is down. It runs in
-* writes only: a read's word line is cut long before the clock falls.
-xn_replica_wlen replica_line_b wlen replica_n1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter of the 2-4 predecoder stack
-xn_replica_write replica_n1 we_latched replica_n2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter of the 2-4 predecoder stack
-xn_replica_stack replica_n2 vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter of the 2-4 predecoder stack
-xp_replica_wlen replica_line_b wlen vdd vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ quarter of the 2-4 predecoder
-xp_replica_write replica_line_b we_latched vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ quarter of an address pfet, holds the line high in reads
-xc_replica_line vdd replica_line_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pfet gate load like the NOR pfets, seven NOR inputs and 12 fF of wire, plus 25%, a quarter
-xp_replica_nor_q replica_nor_p vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of the driver NOR, 3-8 input held selected
-xp_replica_nor_p replica_select replica_line_b replica_nor_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of the driver NOR
-xn_replica_nor replica_select replica_line_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrowest nfet, twice the length for a quarter of the driver NOR's
-xp_replica_mid replica_select_b replica_select vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ quarter of the driver NAND
-xp_replica_cut replica_select_b wlon vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of the driver NAND
-xn_replica_mid replica_select_b replica_select replica_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of the driver NAND
-xn_replica_cut replica_mid_n wlon vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of the driver NAND
-xp_replica_out replica_wl replica_select_b vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ quarter of the driver output
-xn_replica_out replica_wl replica_select_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ quarter of the driver output
-xc_replica_wl vss replica_wl vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=2 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ nfet gate load like the access gates, a quarter of a word line plus 25%
+* One 2-4 line and one word-line driver at half scale, every device and load halved, with 25%
+* more load than the real ones, so pchb falls only after every word line is down. It runs in writes
+* only, since a read's word line is cut long before the clock falls. At quarter scale its start-up
+* from the benches' initial state was too slow to let pchb settle low within 100 ps at ss, cold.
+xn_replica_wlen replica_line_b wlen replica_n1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the 2-4 predecoder stack
+xn_replica_write replica_n1 we_latched replica_n2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the 2-4 predecoder stack
+xn_replica_stack replica_n2 vdd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the 2-4 predecoder stack
+xp_replica_wlen replica_line_b wlen vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ half the 2-4 predecoder
+xp_replica_write replica_line_b we_latched vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ half an address pfet, holds the line high in reads
+xc_replica_line vdd replica_line_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pfet gate load like the NOR pfets, seven NOR inputs and 12 fF of wire, plus 25%, halved
+xp_replica_nor_q replica_nor_p vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the driver NOR, 3-8 input held selected
+xp_replica_nor_p replica_select replica_line_b replica_nor_p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the driver NOR
+xn_replica_nor replica_select replica_line_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half the driver NOR
+xp_replica_mid replica_select_b replica_select vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the driver NAND
+xp_replica_cut replica_select_b wlon vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the driver NAND
+xn_replica_mid replica_select_b replica_select replica_mid_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the driver NAND
+xn_replica_cut replica_mid_n wlon vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the driver NAND
+xp_replica_out replica_wl replica_select_b vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ half the driver output
+xn_replica_out replica_wl replica_select_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half the driver output
+xc_replica_wl vss replica_wl vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=2 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ nfet gate load like the access gates, 60 fF, half a word line plus 25%
 
 * bitline precharge, pchb = CLK1 | replica_wl
-xp_replica_wl_b replica_wl_b replica_wl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one NAND input, 13 fF
+xp_replica_wl_b replica_wl_b replica_wl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one NAND input, 11 fF
 xn_replica_wl_b replica_wl_b replica_wl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pfet
-xp_pchb_clock pchb clk1b_precharge vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ precharge off, 113 fF in 60 ps, well before any word line
+xp_pchb_clock pchb clk1b_precharge vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ precharge off, 150 fF in 190 ps, well before any word line
 xp_pchb_replica pchb replica_wl_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ only holds pchb high after CLK1 falls
-xn_pchb_replica pchb replica_wl_b pchb_n vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ precharge on, a 2-stack into 113 fF in 80 ps
+xn_pchb_replica pchb replica_wl_b pchb_n vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ precharge on, a 2-stack into 150 fF in 170 ps
 xn_pchb_clock pchb_n clk1b_precharge vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as the stack top
 
 * column-select replica
@@ -170,16 +171,17 @@ xc_replica_csb4 vdd replica_csb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.
 xc_replica_csb5 vdd replica_csb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ a switch pfet's gate
 
 * data-line precharge, dpchb = CLK1 | replica_cs | not replica_csb | sae
-* The amplifier's reset lifts its inputs through their gates, so the data lines are precharged only
-* once SAE is down. sae joins replica_cs in a NOR ahead of the dpchb stack.
-xp_dpchb_cs dpchb_cs_p replica_cs vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked pair into one NAND input, 9 fF
+* The amplifier's reset lifts its inputs through their gates. The data lines are precharged only
+* once SAE is down, so that lift starts from the read level and not from VDD. sae joins replica_cs
+* in a NOR ahead of the dpchb stack.
+xp_dpchb_cs dpchb_cs_p replica_cs vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked pair into one NAND input, 6 fF
 xp_dpchb_sae replica_cs_b sae dpchb_cs_p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sae is the late input in reads, so it sits at the output
 xn_dpchb_cs replica_cs_b replica_cs vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ precharge off, not timed
 xn_dpchb_sae replica_cs_b sae vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small load on SAE
-xp_dpchb_clock dpchb clk1b_precharge vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ precharge off, 70 fF, before the switch closes
+xp_dpchb_clock dpchb clk1b_precharge vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ precharge off, 70 fF in 0.21 ns, before the switch closes
 xp_dpchb_replica dpchb replica_cs_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ only holds dpchb high after CLK1 falls
 xp_dpchb_replica_b dpchb replica_csb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ only holds dpchb high after CLK1 falls
-xn_dpchb_replica_b dpchb replica_csb dpchb_n1 vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ precharge on, a 3-stack into 70 fF
+xn_dpchb_replica_b dpchb replica_csb dpchb_n1 vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ precharge on, a 3-stack into 70 fF in 0.21 ns
 xn_dpchb_replica dpchb_n1 replica_cs_b dpchb_n2 vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ as the stack top
 xn_dpchb_clock dpchb_n2 clk1b_precharge vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ as the stack top
 .ends hacsa_control

@@ -2,10 +2,10 @@
 .subckt hacsa_predecode24 a0 a0b a1 a1b wlen p0b p1b p2b p3b vdd vss
 
 * line 0
-xn_wlen0 p0b wlen n0a vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pulls the 72 fF line down in 45 ps
+xn_wlen0 p0b wlen n0a vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pulls the 40 fF line down in 65 ps
 xn_a1b_0 n0a a1b n0b vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same width as the stack top
 xn_a0b_0 n0b a0b vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same width as the stack top
-xp_wlen0 p0b wlen vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ ends the word line, 72 fF in about 0.1 ns
+xp_wlen0 p0b wlen vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ ends the word line, 40 fF in 0.24 ns, which the word-line replica copies
 xp_a1b_0 p0b a1b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ address moves only in the low phase, not timed
 xp_a0b_0 p0b a0b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ address moves only in the low phase, not timed
 
