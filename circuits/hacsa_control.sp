@@ -142,9 +142,10 @@ xn_pchb_replica pchb replica_wl_b pchb_n vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 
 xn_pchb_clock pchb_n clk1b_precharge vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as the stack top
 
 * column-select replica
-* One column of the decoder at quarter scale, in writes only, each select line loaded by 6 switch
-* gates (a quarter of the 16 real ones and 8 more for the 17 fF of wire) and driven by output
-* devices a twelfth of the decoder's, so the replica never opens before the switch.
+* One column of the decoder at quarter scale, each select line loaded by 6 switch gates (a quarter
+* of the 16 real ones and 8 more for the 17 fF of wire) and driven by output devices a twelfth of
+* the decoder's, so the replica never opens before the switch. It runs in writes only. In a read
+* dpchb waits for SAE, which falls long after the switch has opened.
 xn_replica_csen replica_sel_b csen replica_m1 vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ quarter of the column decoder stack
 xn_replica_cs_write replica_m1 we_latched replica_m2 vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ quarter of the column decoder stack
 xn_replica_cs_stack replica_m2 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ quarter of the column decoder stack
