@@ -128,7 +128,7 @@ xn_replica_nor replica_select replica_line_b vss vss sky130_fd_pr__nfet_01v8 w=0
 xp_replica_mid replica_select_b replica_select vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the driver NAND
 xp_replica_cut replica_select_b wlon vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the driver NAND
 xn_replica_mid replica_select_b replica_select replica_mid_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the driver NAND
-xn_replica_cut replica_mid_n wlon vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the driver NAND
+xn_replica_cut replica_mid_n wlon vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the driver NAND
 xp_replica_out replica_wl replica_select_b vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ half the driver output
 xn_replica_out replica_wl replica_select_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half the driver output
 xc_replica_wl vss replica_wl vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=2 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ nfet gate load like the access gates, 60 fF, half a word line plus 25%
