@@ -70,7 +70,7 @@ xn_csen_clki csen_b clki csen_n1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 
 xn_csen_ce csen_n1 ce_latched vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the stack top
 xp_csen_clki csen_b clki vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turn-off edge, not critical
 xp_csen_ce csen_b ce_latched vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the clki pfet
-* csen = NOR(csen_b, wlon_b): the read cut opens the column switch with the word line.
+* csen = NOR(csen_b, wlon_b): the fixed read cut opens the column switch.
 xp_csen_b csen_p csen_b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stacked pair into four column NAND3s, the replica and 17 fF of wire, 50 fF in 60 ps
 xp_csen_cut csen wlon_b csen_p vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as its stack partner
 xn_csen_b csen csen_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ end of the high phase, not timed
@@ -92,17 +92,45 @@ xstrobe1 read strobe1 vdd vss hacsa_strobe_stage
 xstrobe2 strobe1 read_late vdd vss hacsa_strobe_stage
 xc_strobe_trim vss strobe1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 8 fF of gate, holds SAE at least 30 ps behind the switch cut at every corner
 
-* read cut: cut = read, wlon = not cut
+* read cut: cut = read, wlon = NOR(cut, tracking_trip)
 xp_cut_b cut_b read vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the 13 um cut inverter in 25 ps
-xn_cut_b cut_b read vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pfet
-xp_cut cut cut_b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ the 42 um wlon driver, 60 fF in 35 ps
+xn_cut_b cut_b read vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ long for matching, 7.6 mV of threshold sigma against 20 mV at 1/0.15, and it sets the fixed cut 10 ps later
+xp_cut cut cut_b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ the 42 um wlon driver and its 5 um copy, 65 fF in 110 ps
 xn_cut cut cut_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ end of the cut, not timed
-xp_wlon wlon cut vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ back up in the low phase, not timed
-xn_wlon wlon cut vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 33 driver NANDs and 22 fF of wire, about 330 fF, down in 30 ps
+xp_wlon wlon_p cut vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ back up in the low phase, not timed
+xp_wlon_tracking wlon tracking_trip wlon_p vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as its stack partner
+xn_wlon wlon cut vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 33 driver NANDs and 22 fF of wire, about 330 fF, down in 45 ps
+xn_wlon_tracking wlon tracking_trip vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ the replica's cut, most of the wlon driver's strength
 
-* The switch takes its cut from wlon itself, so it cannot open before the word-line cut starts.
-xp_wlon_b wlon_b wlon vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ the csen NOR's cut input, 25 fF in 25 ps
-xn_wlon_b wlon_b wlon vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ end of the cut, not timed
+* replica column, raised in reads only
+* tracking_wl = NOR(not clk, ce_latched_b, we_latched) rises with clki, well ahead of the word line,
+* so the replica's own fall is most of the time to its trip and the gates' share is small.
+xp_tracking_clock_b tracking_clock_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ end of the read, not timed
+xn_tracking_clock_b tracking_clock_b clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a branch of its own, so clki keeps its edge, 7 fF in 60 ps
+xp_tracking_ce tracking_p1 ce_latched_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 3-stack, never switches in the high phase
+xp_tracking_read tracking_p2 we_latched tracking_p1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 3-stack, never switches in the high phase
+xp_tracking_clock tracking_wl tracking_clock_b tracking_p2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four access gates and the short replica word line, about 10 fF in 90 ps
+xn_tracking_ce tracking_wl ce_latched_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds it down in idle cycles
+xn_tracking_read tracking_wl we_latched vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds it down in writes
+xn_tracking_clock tracking_wl tracking_clock_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ end of the read at the falling clock, not timed
+xreplica tracking_wl tracking_bl pchb vdd vss hacsa_replica_column
+* trip = not tracking_bl, through three inverters: a small one on the bitline, skewed to trip
+* early, then two that drive the 36 um of wlon gates.
+xp_tracking_sense tracking_sense tracking_bl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ten times the nfet, so it trips as soon as the pfet turns on, 6 fF on the bitline
+xn_tracking_sense tracking_sense tracking_bl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the output low while the bitline is precharged
+xp_tracking_trip_b tracking_trip_b tracking_sense vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ end of the read, not timed
+xn_tracking_trip_b tracking_trip_b tracking_sense vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ the 19 um trip inverter, 25 fF in 50 ps
+xp_tracking_trip tracking_trip tracking_trip_b vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 36 um of wlon gates, 50 fF in 60 ps
+xn_tracking_trip tracking_trip tracking_trip_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ end of the read, not timed
+
+* The switch keeps the fixed cut. An eighth-scale copy of the wlon driver, loaded like wlon, gives
+* csen the fixed cut's timing, since wlon itself may now fall early.
+xp_fixed_wlon fixed_wlon cut vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ an eighth of the wlon driver
+xn_fixed_wlon fixed_wlon cut vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 $ an eighth of the wlon driver
+xc_fixed_wlon_n vss fixed_wlon vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ with the pfet load and the wlon_b inverter, an eighth of wlon's load
+xc_fixed_wlon_p vdd fixed_wlon vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as the nfet load
+xp_wlon_b wlon_b fixed_wlon vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ the csen NOR's cut input, 25 fF in 55 ps
+xn_wlon_b wlon_b fixed_wlon vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ end of the cut, not timed
 
 xn_strobe_late strobe_b read_late strobe_n vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 2-stack into the 24 um SAE driver
 xn_strobe_read strobe_n read vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as the stack top

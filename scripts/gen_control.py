@@ -129,7 +129,7 @@ def netlist():
     for node, value in ic_nodes():
         out.append(f".ic v({node})={'{vdd}' if value else '0'}")
     saved = ["clk", "lclk", "lclkb", "xcontrol.clki", "wlen", "wlon", "wen", "sae", "csen", "pchb",
-             "dpchb", "vdd_macro"] + [f"wl{r}" for r in range(ROWS)] + [f"wlf{r}" for r in range(ROWS)]
+             "dpchb", "vdd_macro", "xcontrol.tracking_wl"] + [f"wl{r}" for r in range(ROWS)] + [f"wlf{r}" for r in range(ROWS)]
     saved += [f"cs{c}" for c in range(4)] + [f"cs{c}b" for c in range(4)] + [n for n, _ in ic_nodes()]
     out.append(".save " + " ".join(f"v({n})" for n in saved))
     return out
@@ -223,11 +223,15 @@ def control():
             if we:
                 out += window(f"sae_high{k}", "v(sae)", start, next_start, f"sae_high{k} gt half",
                               "wl_overlap_errors")
+                # the replica column must never cut a write
+                out += window(f"tracking_high{k}", "v(xcontrol.tracking_wl)", start, next_start,
+                              f"tracking_high{k} gt half", "wl_overlap_errors")
             else:
                 out += window(f"wen_high{k}", "v(wen)", start, next_start, f"wen_high{k} gt half",
                               "wl_overlap_errors")
         else:
-            for name, vector in (("count", "raised"), ("sae", "v(sae)"), ("wen", "v(wen)"), ("csen", "v(csen)")):
+            for name, vector in (("count", "raised"), ("sae", "v(sae)"), ("wen", "v(wen)"), ("csen", "v(csen)"),
+                                 ("tracking", "v(xcontrol.tracking_wl)")):
                 test = f"{name}_idle{k} gt {'0' if name == 'count' else 'half'}"
                 out += window(f"{name}_idle{k}", vector, start, next_start, test, "wl_overlap_errors")
 
