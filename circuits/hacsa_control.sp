@@ -52,8 +52,8 @@ xn_wlen_strobe wlen_n2 strobe_b vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.
 xp_wlen_clki wlen_b clki vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ starts the word-line turn-off, 40 fF in 60 ps
 xp_wlen_ce wlen_b ce_latched vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ never switches in the high phase
 xp_wlen_strobe wlen_b strobe_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cuts wlen promptly as SAE rises
-xp_wlen wlen wlen_b vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ four predecoder inputs, the replica and wire, 105 fF in 55 ps, which sets the start of the read window against the cut
-xn_wlen wlen wlen_b vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ turn-off edge, 105 fF in 60 ps
+xp_wlen wlen wlen_b vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ four predecoder inputs, the replica and wire, 105 fF in 75 ps, which sets the start of the read window against the cut
+xn_wlen wlen wlen_b vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ turn-off edge, 105 fF in 110 ps
 
 * write enable
 xn_wen_clki wen_b clki wen_n1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3-stack into the 9 um output inverter
@@ -71,10 +71,10 @@ xn_csen_ce csen_n1 ce_latched vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58
 xp_csen_clki csen_b clki vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turn-off edge, not critical
 xp_csen_ce csen_b ce_latched vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the clki pfet
 * csen = NOR(csen_b, wlon_b): the fixed read cut opens the column switch.
-xp_csen_b csen_p csen_b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stacked pair into four column NAND3s, the replica and 17 fF of wire, 50 fF in 60 ps
+xp_csen_b csen_p csen_b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stacked pair into four column NAND3s, the replica and 17 fF of wire, 50 fF in 150 ps
 xp_csen_cut csen wlon_b csen_p vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as its stack partner
 xn_csen_b csen csen_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ end of the high phase, not timed
-xn_csen_cut csen wlon_b vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ read cut, 50 fF down in 20 ps
+xn_csen_cut csen wlon_b vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ read cut, 50 fF down in 45 ps
 
 * read strobe
 xn_read_clki read_b clki read_n1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3-stack, starts the chain 40 ps after clki
@@ -135,8 +135,8 @@ xn_wlon_b wlon_b fixed_wlon vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 a
 xn_strobe_late strobe_b read_late strobe_n vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 2-stack into the 24 um SAE driver
 xn_strobe_read strobe_n read vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as the stack top
 xp_strobe_late strobe_b read_late vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ holds strobe_b in the chain's reset
-xp_strobe_read strobe_b read vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ ends SAE at the falling clock, 40 fF in 50 ps
-xp_sae sae strobe_b vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ eight sense amplifiers and 17 fF of wire, 170 fF once the tails invert, in 60 ps
+xp_strobe_read strobe_b read vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ ends SAE at the falling clock, 40 fF in 125 ps
+xp_sae sae strobe_b vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ eight drawn sense amplifiers and their wire, about 280 fF, in 300 ps
 xn_sae sae strobe_b vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half the pfet
 
 * word-line replica
