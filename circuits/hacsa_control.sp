@@ -113,7 +113,7 @@ xp_tracking_clock tracking_wl tracking_clock_b tracking_p2 vdd sky130_fd_pr__pfe
 xn_tracking_ce tracking_wl ce_latched_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds it down in idle cycles
 xn_tracking_read tracking_wl we_latched vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds it down in writes
 xn_tracking_clock tracking_wl tracking_clock_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ end of the read at the falling clock, not timed
-xreplica tracking_wl tracking_bl pchb vdd vss hacsa_replica_column
+xtracking_column tracking_wl tracking_bl pchb vdd vss hacsa_replica_column
 * trip = not tracking_bl, through three inverters: a small one on the bitline, skewed to trip
 * early, then two that drive the 36 um of wlon gates.
 xp_tracking_sense tracking_sense tracking_bl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ten times the nfet, so it trips as soon as the pfet turns on, 6 fF on the bitline

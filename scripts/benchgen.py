@@ -39,7 +39,7 @@ LOW_PHASE = [("lclk", 0), ("lclkb", 1), ("wlen", 0), ("wlon", 1), ("wen", 0), ("
 LOW_PHASE_CONTROL = [("clki", 0), ("clkib", 1), ("clk1b_latch", 1), ("clk1b_precharge", 1), ("row_quiet", 1),
                      ("bit_quiet", 1), ("read", 0), ("read_b", 1), ("cut", 0), ("cut_b", 1), ("strobe_b", 1),
                      ("fixed_wlon", 1), ("tracking_clock_b", 1), ("tracking_wl", 0), ("tracking_bl", 1),
-                     ("xreplica.bl_far", 1), ("tracking_sense", 0), ("tracking_trip_b", 1), ("tracking_trip", 0)]
+                     ("xtracking_column.bl_far", 1), ("tracking_sense", 0), ("tracking_trip_b", 1), ("tracking_trip", 0)]
 
 INCLUDES = [
     "../circuits/hacsa_periph.sp",

@@ -18,7 +18,7 @@ MACRO = [("xcontrol", "control"), ("xrow", "row decoder"), ("xcolumn_decoder", "
 PERIPH = [("xprecharge_dl", "data-line precharge"), ("xprecharge", "bitline precharges"),
           ("xsense", "sense amplifier, SR latch and Q"), ("xwrite", "write driver"), ("xcolmux", "column switch")]
 # devices of the control block, by the name after xp_, xn_ or xc_
-CONTROL = [("replica_wl_b", "PCHB"), ("replica_cs", "column-select replica"), ("replica_sel", "column-select replica"),
+CONTROL = [("tracking", "replica column and its trip"), ("fixed_wlon", "CSEN"), ("replica_wl_b", "PCHB"), ("replica_cs", "column-select replica"), ("replica_sel", "column-select replica"),
            ("replica_m", "column-select replica"), ("replica_a", "column-select replica"),
            ("replica_mid_cs", "column-select replica"), ("replica", "word-line replica"), ("dpchb", "DPCHB"),
            ("pchb", "PCHB"), ("lclk", "LCLK"), ("row", "LCLK"), ("bit", "LCLK"), ("clk", "clock buffers"),
