@@ -244,3 +244,96 @@ Figures quoted here are from ``signoff sim`` runs named in doc/design_notes.md.
      - medium
      - One trim search with mismatch off on the extracted block, at tt and sf.
      - project row offset_systematic of signoff/hacsa_periph.toml.
+
+Review of the drawn macro
+-------------------------
+
+The landed macro with its drawn periphery was read again at the waveform level: reads and writes
+at tt, fs 125 C and ff -40 C, the supply power split net by net, the extracted periphery measured
+net by net, and reads that the benches did not run. Rows X1 to X7, X10 and X11 are the findings
+on the circuit and its benches. X8, X9 and X12 concern the read-path model and the self-test
+flow, and are not covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - Supply power 0.705 mW at tt against the 0.6 mW limit: the 94.6 um periphery's wire, control
+       drivers drawing 20 to 80% over C V^2 of their loads, and the 24 half-selected bitlines of
+       every write going to 0 V.
+     - high
+     - Compact periphery with its output path resized, replicas in writes only and at reduced
+       scale, control drivers resized for their measured loads, a read window that tracks the
+       cells. Not enough yet: the row stays on signoff/pending, with the write word-line cut not
+       built.
+     - power bench (row power), which also prints the energy of a read and of a write cycle.
+   * - X2
+     - Half-selected bitlines fell 891 mV at ff, -40 C, 1.98 V, because the read window was the
+       difference of two gate paths.
+     - high
+     - A replica column (circuits/hacsa_replica_column.sp) raised in reads only ends the word
+       line at the earlier of its trip and the fixed cut. The column switch keeps the fixed cut.
+     - access bench at every corner and both temperatures (row half_select_swing); control bench
+       (a replica word line in a write or idle cycle counts as a fault).
+   * - X3
+     - Under a mismatch draw that CI does not use the split at ss, -40 C spread with a sigma of
+       39 mV on a mean of 157 mV, down to 64.8 mV, from the read window's timing path.
+     - high
+     - The replica's trip and a longer cut_b nfet set the window at the cold corners. The strobe
+       stages were not resized.
+     - own row split_mismatch (sigma/mean of the split over the read_mismatch samples at sf, ss
+       and fs, at most 1/6), which shares the read_mismatch runs.
+   * - X4
+     - DPCHB turned the data-line precharge on before SAE fell, and the amplifier's held-high node
+       reached VDD + 217 mV on every read.
+     - high
+     - DPCHB waits for SAE to fall. The overshoot turned out to come from the amplifier's own
+       reset, not from DPCHB, so the sense and x node pairs are equalised while SAE is low.
+     - own rows overshoot (bitlines, data lines and the amplifier's nodes, at most 100 mV above
+       VDD) and dl_precharge_after_strobe on the access bench at every point.
+   * - X5
+     - DL coupled 1.0 to 1.7 fF to every BL and under 0.1 fF to BLB (DLB mirror-wise), so the
+       half-selected columns' data moved the split by 13 to 31 mV, and no bench set that data.
+     - medium
+     - Data lines routed to couple to BL and BLB of every column within 0.07 fF. The access bench
+       reads columns 0 and 3 with the other three columns of the row holding the data whose
+       bitlines fall on the side of the data line that must stay high.
+     - coupling table in doc/design_notes.md (Drawn periphery); access bench (rows split,
+       access, read_mismatch).
+   * - X6
+     - Latch nfets drawn ABAB and latch pfets without dummies; periphery 94.6 um tall with the
+       amplifier spread over 42 um.
+     - medium
+     - Compact drawing, 58.68 um tall: input pair and latch nfets stacked common-centroid in two
+       abutted rows, latch pfets A A B B over B B A A with dummies, a tap ring around the
+       amplifier.
+     - lvs and drc of hacsa_periph, the kit's full deck, offset rows of both configurations.
+   * - X7
+     - The static write-margin bench held the written column's high bitline at VDD, while a write
+       pulls it to 1.12 to 1.23 V.
+     - medium
+     - The bench holds the high bitline through the write driver and the column switch, so it
+       sags against the cell as in a write (to about 0.65 V at fs, -40 C, below the dynamic low).
+     - write_margin bench (row write_margin_mismatch), which prints high_bitline_mv.
+   * - X10
+     - Inputs settled 0.65 to 0.72 ns before the CLK pin's edge, so the datasheet's 0.5 ns setup
+       was never tested.
+     - medium
+     - Source timing set from the pins: the benches measure each input's 50% crossing against
+       the CLK pin's and print the longest setup and hold they give. The access bench's reads
+       settle at the setup limit.
+     - own rows input_setup_tested and input_hold_tested on the access and function benches, at
+       most 0.5 ns at every corner; tests/test_pin_timing.py.
+   * - X11
+     - Comments stated edges up to five times faster than the waveforms (SAE, the tail's reset,
+       WEN), and the split that the latch resolves was not known.
+     - low
+     - Comments that state a load and an edge time restated from the tt waveforms. The access
+       bench prints the split 100 and 200 ps after SAE.
+     - doc/design_notes.md (Read timing) for the resolved split.

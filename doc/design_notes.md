@@ -128,12 +128,49 @@ schematic's hierarchical names or the extracted block's flat ones.
 ## Read timing
 
 A read has a window, not a strobe delay alone. The word line rises through WLEN, the predecoders
-and the drivers, and it is cut by WLON, which falls through its own short path from the read NAND
-(a 2/1 um inverter, a 10/3 um cut buffer and a 12/30 um WLON driver into the middle NAND of
-every word-line driver). The column switch takes its cut from WLON through CSEN, so it cannot open
-before the word-line cut has started. SAE comes two chain stages after the read NAND, so the word
-line is down and the switch off before the amplifier's tail falls. The window is the difference
-of two paths of similar depth, about 0.15 ns at tt, and WLEN's 14 um driver sets its start.
+and the drivers, and it is cut by WLON, which falls into the middle NAND of every word-line driver
+at the earlier of two events. The fixed cut comes from the read NAND through cut_b, cut and the
+WLON driver. The replica column (circuits/hacsa_replica_column.sp) is two copies of the cell with
+qb strapped to VDD, so they always read 0, at the far end of a bitline loaded like a real one (the
+other 31 access devices, the bitline's wire, a precharge and an open switch). Its word line rises
+from its own branch of CLK in reads only (NOR of not CLK, CE latched low and WE latched high), so
+a write is never cut by it. A skewed inverter (4/0.42 um) on the replica bitline trips as the
+pfet turns on, and two more stages pull WLON down beside the fixed cut. Where the cells are strong
+(fast nfets, cold) the replica ends the word line before the fixed cut, and where they are weak the
+fixed cut does. The column switch keeps the fixed cut: CSEN takes it from an eighth-scale copy of
+the WLON driver, loaded like WLON, so the switch cannot open before the word-line cut has started
+(failure 19) and goes on sharing the held bitline split onto the data lines until then. SAE
+comes two chain stages after the read NAND, so the word line is down and the switch off before
+the amplifier's tail falls.
+
+With the replica column, the compact periphery and the leaner control block in the macro (sim
+access at b3c4d37, one point each, with the access bench's reads settling at the setup limit
+and the half-selected data against the read):
+
+| Point | Split | Half-selected swing | Access | Write | Far word line up, CLK to 50% | Word line cut, CLK to 10% |
+|---|---|---|---|---|---|---|
+| ff, -40 C, 1.98 V | 235.0 mV | 707.5 mV | 0.857 ns | 0.404 ns | 0.236 ns | 0.366 ns |
+| ss, -40 C, 1.62 V | 152.4 mV | 519.8 mV | 1.876 ns | | 0.529 ns | 0.762 ns |
+| sf, -40 C, 1.62 V | 134.1 mV | 581.9 mV | 1.671 ns | | 0.464 ns | 0.640 ns |
+| fs, 125 C, 1.62 V | 133.1 mV | 375.6 mV | 1.466 ns | 0.768 ns | | |
+
+The replica took the half-selected swing at ff, -40 C from 921 to 707.5 mV on the same bench, but
+not under 700 mV. Its discrimination is narrow: its word line's lead and its trip are gate delays
+that scale like the fixed path, so it gains on the fixed cut only through the cells' strength.
+The split at sf, -40 C falls steeply with the window (134.1 mV with a 0.172 ns word line, 74.8 mV
+with 0.144 ns), because there the switch's pfet turns on late and most of the split reaches the
+data lines after the word line is down. The trials that moved the trip are failures 47 and 48.
+Under mismatch (`--corner ss --samples 10 --seed 7`, a draw that CI does not use, at 0e01f73) the
+split at ss, -40 C had a mean of 158.4 mV and a sigma of 21.7 mV (0.137), lowest 109.6 mV, against
+157 and 39 mV (lowest 64.8 mV) before the replica and the longer cut_b nfet.
+
+The split that the latch resolves is smaller than the split at the strobe, because the
+amplifier's kickback pulls both data lines down in common mode as the tail falls. The access bench
+prints the worst split 100 and 200 ps after SAE's 50% point: at fs, 125 C, 1.62 V 133.1 mV at the
+strobe, 111.5 mV after 100 ps and 94.6 mV after 200 ps; at ff, -40 C, 1.98 V 235.0, 168.5 and
+173.6 mV (sim access at b3c4d37).
+
+Earlier figures of the fixed window:
 
 | Figure | Run | tt, 25 C | fs, 125 C, 1.62 V | ss, -40 C, 1.62 V | ff, -40 C, 1.98 V | sf, 125 C, 1.62 V |
 |---|---|---|---|---|---|---|
@@ -196,6 +233,15 @@ the data-line precharge, waits for a half-scale replica of the select lines: 12 
 each replica line, driven by devices half the decoder's, so the replica crosses as the real lines
 do. DPCHB is CLK1 OR the replica CS OR NOT the replica CSB, a three-input stack.
 
+Both replicas now run in writes only, gated by the latched WE. In a read the word line and the
+switch are cut long before CLK falls, so PCHB waits only for CLK1 there, and DPCHB for CLK1 and
+SAE: a NOR of the column-select replica and SAE feeds the DPCHB stack, so the data lines are
+precharged only after the amplifier has been reset (rule 7). The word-line replica stays at half
+scale (at quarter scale PCHB started too close to its threshold in the state check at ss, -40 C,
+failure 41) and the column-select replica went to quarter scale, six switch gates a line. The
+data-line precharge then comes 0.038 ns after SAE has fallen at ff, -40 C, 1.98 V (sim access at
+b3c4d37), where it came 0.23 ns before (sim access at 50b5478).
+
 | Figure | Run | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
 | DPCHB on after the switch is off | sim control at 27c7ee4 | 0.114 ns | 0.175 ns | 0.085 ns | 0.138 ns | 0.145 ns |
@@ -208,6 +254,19 @@ The control bench (benches/control.sp, typed out by scripts/gen_control.py) driv
 block, the input latches and both decoders into their real next stages: eight hacsa_periph blocks
 on their bitline loads and the word-line loads of the macro. The DPCHB figure was 0.107 ns at tt
 with the drawn periphery (sim control at afdfda7).
+
+## Input timing in the benches
+
+The macro benches drive every input through a kit buffer (CLK through a clkbuf_4), and the two
+kinds of buffer delay their edges differently. The sources are therefore timed from the pins: an
+input that moves after an edge crosses 50% at its source 0.51 ns after the CLK source's 50% point,
+and a late input 0.40 ns before it. The benches measure each input's 50% crossing at the pin
+against the CLK pin's and print the longest setup and hold they give (setup_ns, hold_ns), and own
+rows hold both to at most the datasheet's 0.5 ns. With the earlier source timing the inputs had
+settled 0.65 to 0.72 ns ahead, because the clock buffer's delay was left out. Now the access bench gives 0.485 and
+0.491 ns at ss, -40 C, 0.447 and 0.493 ns at ff, -40 C and 0.471 and 0.459 ns at fs, 125 C (setup
+and hold, sim access at 50b5478). Every read of the access bench has its address, CE and WE
+settle at the setup limit, and every other cycle of the function bench does.
 
 ## Drawn periphery
 
@@ -662,6 +721,71 @@ which also makes signoff start two runs at a time.
     reading found the cell term computed three times, once with a floor of 1e-308 that would have
     printed a false probability had a term underflowed. The failure terms are now kept as log10
     throughout. The model at tt gave the same figures to the last digit (signoff sim, model, tt).
+
+40. With the access bench reading columns 0 and 3 against the half-selected data, the model's split
+    came out 16.3% above the transistors' at tt, 125 C and 14.8% at ss, 125 C (sim model at
+    50b5478, limit 15%). On the 94.64 um drawing each data line coupled 1.0 to 1.7 fF to one
+    bitline of every column, so the read with all three neighbours against it split 30 to 40 mV
+    less than the model's read from a clean precharge. The compact drawing couples each data line
+    alike to BL and BLB, and the same comparison gave 5.5% at tt, 125 C (sim model at 442ffef).
+
+41. The word-line replica at quarter scale left PCHB at 0.840 V 100 ps into the access run at ss,
+    -40 C, 1.62 V, against a state-check threshold of 0.81 V, so init_state_access counted 1 (sim
+    access at 7a4fb4b). The replica word line starts slowly from the bench's initial state; at half
+    scale PCHB reads 0.770 V there, with no error.
+
+42. A 2 um cut nfet in the word-line drivers' NAND took 25% off WLON's load (-6.7 uW) and made the
+    cut 14 ps faster, but the word line rose 14 to 16 ps later, and the split at fs, 125 C, 1.62 V
+    fell to 79.6 mV (sim access at 7a4fb4b). A 3 um cut pfet made the cut 26 ps slower, and a
+    2.5 um cut nfet with a 6 um stack partner delayed the word line by 13 ps. The driver keeps its
+    4 um devices.
+
+43. The first compact drawing had a systematic offset of about -15 mV, and the sense bench's 5 mV
+    read of a 0 never decided at tt or ss (signoff run of hacsa_periph at 48d2ef1). Tracks that
+    cross the centre line lie in pairs on adjacent levels, and the member nearer SAE's track took
+    0.36 fF more of SAE than its partner. Reversing the pair order flipped the sign, and two empty
+    levels around each pair made the block 64.3 um tall and still left 0.25 fF. Supply tracks on
+    both sides of every crossing pair, with both members' stubs running to the farther one, took
+    it to +1.02 mV at tt and +0.86 mV at sf.
+
+44. That +1.02 mV came from the data lines' own wire, which differed because the write driver's
+    enable inverter sat on one side, and a later lane order left DL 0.29 fF heavier than DLB
+    (-0.39 and -0.55 mV). On a copy, 0.3 fF on one data line moved the offset by about 1.7 mV. The
+    enable inverter is split into halves at both ends and a pair's two lanes run equally far
+    (+0.23 mV at tt, -0.08 mV at sf).
+
+45. Merging the gate bands of two rows that face each other broke the met1 spacing where stubs
+    from the two rows passed, and the ordering of track levels could loop without end. A pass
+    that separates the stubs, the latch pfet rows in the other order and a new order of the
+    output nfet strips fixed both. The dummy gates' li1 ties first left a gap under li.3.
+
+46. The replica column went through seven forms before the one in the macro (trial runs of the
+    access bench at ff, -40 C, 1.98 V and fs, 125 C, 1.62 V). With the replica bitline as an input
+    of the cut NAND the nfet stack held the cut until the bitline was near 0.6 V (swing 740 mV). A
+    plain inverter on three cells tripped late, because the pfet threshold is about 1 V when cold
+    (swing 762 mV, split at sf, -40 C 84.4 mV). A weak long nfet in the trip inverter gave 854 mV,
+    and a three-inverter detector on four or five cells with its word line from WLEN gave 802 to
+    719 mV against 130 to 115 mV of split at fs. A replica word line from clkib reached 550 mV but
+    left 101 mV at fs, and its load made every enable 10 ps later, so the replica word line has
+    its own branch of CLK. The first copy of the WLON driver for CSEN was loaded too fully and cut
+    the switch 23 ps late at fs, and two cells with a stronger driver gave 623 mV with 115 mV at
+    fs and 137 mV at ss.
+
+47. Three replica cells in place of two took the half-selected swing at ff, -40 C to 411 mV but
+    the split at ss, -40 C to 26.5 mV (sim access at b3c4d37 with the one change). The replica's
+    word line leads the real one most at the slow cold corner, so a stronger replica trips there
+    as the real word line comes up.
+
+48. An 8 um pfet in the replica's trip inverter (4 um in the macro) took the swing at ff, -40 C to
+    674 mV but the split at sf, -40 C from 134.1 to 74.8 mV, and 12 um gave 693 mV at ff (sim
+    access at b3c4d37 with the one change). At sf, -40 C the word line was up 0.144 ns instead of
+    0.172 ns, and there most of the split reaches the data lines after the word line is down.
+    The 4 um inverter stays, and the half-selected swing stays on signoff/pending.
+
+49. The static write-margin bench first held the high bitline through the extracted periphery,
+    which took 0.5 minutes a run folder against 0.1 minutes (signoff sim write_margin at 50b5478),
+    for 90 runs in CI. The bench now includes the write driver's and the column switch's
+    schematics alone, with the same margin (545 mV at fs, -40 C).
 
 ## Notes on the plan
 
