@@ -41,6 +41,12 @@ xprecharge_sense_dl sense_dl sae vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0
 xprecharge_sense_dlb sense_dlb sae vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ settles its node to VDD in the low phase
 xprecharge_x_dl x_dl sae vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ settles its node to VDD in the low phase
 xprecharge_x_dlb x_dlb sae vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ settles its node to VDD in the low phase
+* Equalisers, one finger at each end of the upper pfet row. Without them the discharged side,
+* pulled up while the latch is still on, bootstraps the held-high side to VDD + 244 mV at ff, cold.
+xequalise_sense1 sense_dl sae sense_dlb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shares the two sense nodes' charge at the reset
+xequalise_sense2 sense_dl sae sense_dlb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shares the two sense nodes' charge at the reset
+xequalise_x1 x_dl sae x_dlb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shares the two x nodes' charge at the reset
+xequalise_x2 x_dl sae x_dlb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shares the two x nodes' charge at the reset
 * The tail is pulled to VDD as well, so every strobe starts from the same state whatever the last cycle was.
 xprecharge_tail1 tail sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one finger at each end of the core, 1 um in all
 xprecharge_tail2 tail sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one finger at each end of the core, 1 um in all

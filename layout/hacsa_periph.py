@@ -170,10 +170,11 @@ ROWS = [
         Strip(0.42, ["vss", "wenb"], ["wen"])]),
     # The amplifier's four rows sit inside a tap ring: n-tap around the pfet rows, p-tap around
     # the core rows, changing over with the well in the band between them.
+    # Each end also holds one finger of both equalisers, so a pair's two nodes meet at the reset.
     Row("sense_p_upper", "p", ring=True, strips=[
-        Strip(1, ["x_dl", "vdd", "sense_dl"], ["sae", "sae"]),
+        Strip(1, ["x_dlb", "x_dl", "vdd", "sense_dl", "sense_dlb"], ["sae"] * 4),
         latch_p_strip("dlb", "dl"),
-        Strip(1, ["sense_dlb", "vdd", "x_dlb"], ["sae", "sae"])]),
+        Strip(1, ["sense_dl", "sense_dlb", "vdd", "x_dlb", "x_dl"], ["sae"] * 4)]),
     Row("sense_p_lower", "p", [tail_precharge(True), latch_p_strip("dl", "dlb"), tail_precharge(False)],
         flipped=True, ring=True),
     # The tail's switches sit at both ends of the core rows, beside its precharge above them.
