@@ -8,25 +8,25 @@ xtail3 tail sae vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 xtail4 tail sae vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 um in all for a 0.19 ns decision at tt
 
 * input pair, four fingers a side for the common-centroid layout
-xin_dl1 x_dl dl tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16/0.3 a side for less charge per read, 3.7 to 4.0 mV offset sigma drawn
-xin_dl2 x_dl dl tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16/0.3 a side for less charge per read, 3.7 to 4.0 mV offset sigma drawn
-xin_dl3 x_dl dl tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16/0.3 a side for less charge per read, 3.7 to 4.0 mV offset sigma drawn
-xin_dl4 x_dl dl tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16/0.3 a side for less charge per read, 3.7 to 4.0 mV offset sigma drawn
-xin_dlb1 x_dlb dlb tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16/0.3 a side for less charge per read, 3.7 to 4.0 mV offset sigma drawn
-xin_dlb2 x_dlb dlb tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16/0.3 a side for less charge per read, 3.7 to 4.0 mV offset sigma drawn
-xin_dlb3 x_dlb dlb tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16/0.3 a side for less charge per read, 3.7 to 4.0 mV offset sigma drawn
-xin_dlb4 x_dlb dlb tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16/0.3 a side for less charge per read, 3.7 to 4.0 mV offset sigma drawn
+xin_dl1 x_dl dl tail vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.4 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 16.8/0.4 a side: the longer gate cut the offset sigma from 3.67 to 3.26 mV at tt
+xin_dl2 x_dl dl tail vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.4 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 16.8/0.4 a side: the longer gate cut the offset sigma from 3.67 to 3.26 mV at tt
+xin_dl3 x_dl dl tail vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.4 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 16.8/0.4 a side: the longer gate cut the offset sigma from 3.67 to 3.26 mV at tt
+xin_dl4 x_dl dl tail vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.4 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 16.8/0.4 a side: the longer gate cut the offset sigma from 3.67 to 3.26 mV at tt
+xin_dlb1 x_dlb dlb tail vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.4 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 16.8/0.4 a side: the longer gate cut the offset sigma from 3.67 to 3.26 mV at tt
+xin_dlb2 x_dlb dlb tail vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.4 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 16.8/0.4 a side: the longer gate cut the offset sigma from 3.67 to 3.26 mV at tt
+xin_dlb3 x_dlb dlb tail vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.4 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 16.8/0.4 a side: the longer gate cut the offset sigma from 3.67 to 3.26 mV at tt
+xin_dlb4 x_dlb dlb tail vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.4 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 16.8/0.4 a side: the longer gate cut the offset sigma from 3.67 to 3.26 mV at tt
 
 * cross-coupled latch
 * The nfets are low-Vt: at L = 0.15 they match as well as nfet_01v8 and keep regenerating at ss, cold.
-xlatch_n_dl1 sense_dl sense_dlb x_dl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 um a side, scaled with the input pair
-xlatch_n_dl2 sense_dl sense_dlb x_dl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 um a side, scaled with the input pair
-xlatch_n_dl3 sense_dl sense_dlb x_dl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 um a side, scaled with the input pair
-xlatch_n_dl4 sense_dl sense_dlb x_dl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 um a side, scaled with the input pair
-xlatch_n_dlb1 sense_dlb sense_dl x_dlb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 um a side, scaled with the input pair
-xlatch_n_dlb2 sense_dlb sense_dl x_dlb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 um a side, scaled with the input pair
-xlatch_n_dlb3 sense_dlb sense_dl x_dlb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 um a side, scaled with the input pair
-xlatch_n_dlb4 sense_dlb sense_dl x_dlb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 um a side, scaled with the input pair
+xlatch_n_dl1 sense_dl sense_dlb x_dl vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 16.8 um a side, the core strip's width
+xlatch_n_dl2 sense_dl sense_dlb x_dl vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 16.8 um a side, the core strip's width
+xlatch_n_dl3 sense_dl sense_dlb x_dl vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 16.8 um a side, the core strip's width
+xlatch_n_dl4 sense_dl sense_dlb x_dl vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 16.8 um a side, the core strip's width
+xlatch_n_dlb1 sense_dlb sense_dl x_dlb vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 16.8 um a side, the core strip's width
+xlatch_n_dlb2 sense_dlb sense_dl x_dlb vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 16.8 um a side, the core strip's width
+xlatch_n_dlb3 sense_dlb sense_dl x_dlb vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 16.8 um a side, the core strip's width
+xlatch_n_dlb4 sense_dlb sense_dl x_dlb vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 16.8 um a side, the core strip's width
 xlatch_p_dl1 sense_dl sense_dlb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 x 1 um a side, two rows of common centroid; restores the high side, no offset weight
 xlatch_p_dl2 sense_dl sense_dlb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 x 1 um a side, two rows of common centroid; restores the high side, no offset weight
 xlatch_p_dl3 sense_dl sense_dlb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 x 1 um a side, two rows of common centroid; restores the high side, no offset weight

@@ -114,13 +114,16 @@ def dummy(width, net, length=0.15):
 # two fingers between them (tail, x, sense, x, tail), so both pairs read A A B B in the upper row
 # and B B A A in the lower row, with a tail dummy at each end. Swapping dl and dlb gives the
 # mirror image, so the core is a mirror image of itself about the centre line.
+CORE_WIDTH = 4.2
+
+
 def core_strip(a, b):
     x_a, x_b, sense_a, sense_b = f"x_{a}", f"x_{b}", f"sense_{a}", f"sense_{b}"
     regions = ["tail", "tail", x_a, sense_a, x_a, "tail", x_b, sense_b, x_b, "tail", "tail"]
     gates = ["tail", a, sense_b, sense_b, a, b, sense_a, sense_a, b, "tail"]
-    lengths = [0.3, 0.3, 0.15, 0.15, 0.3, 0.3, 0.15, 0.15, 0.3, 0.3]
+    lengths = [0.15, 0.4, 0.15, 0.15, 0.4, 0.4, 0.15, 0.15, 0.4, 0.15]
     lvt = [False, False, True, True, False, False, True, True, False, False]
-    return Strip(4, regions, gates, lengths, lvt)
+    return Strip(CORE_WIDTH, regions, gates, lengths, lvt)
 
 
 # The latch pfets read A A B B over B B A A in the same way, with vdd dummies at the ends.
@@ -588,15 +591,26 @@ def build():
         else:
             draw.box("met1", x - STUB / 2, min(strap_low, reach_low - 0.16), x + STUB / 2, max(strap_high, reach_high + 0.16))
         via(x, track)
+    pad_stubs = {}
     for index, net, x, pad_y, flipped in block.pads:
         place = ("band", band_of_row[index])
         track = tracks[(place, net)]
         reach_low, reach_high = span(place, net)
         if flipped:
-            draw.box("met1", x - STUB / 2, pad_y + CONTACT / 2 + 0.06, x + STUB / 2, reach_low - 0.16)
+            stub = (pad_y + CONTACT / 2 + 0.06, reach_low - 0.16)
         else:
-            draw.box("met1", x - STUB / 2, pad_y - CONTACT / 2 - 0.06, x + STUB / 2, reach_high + 0.16)
+            stub = (pad_y - CONTACT / 2 - 0.06, reach_high + 0.16)
+        draw.box("met1", x - STUB / 2, stub[0], x + STUB / 2, stub[1])
         via(x, track)
+        pad_stubs.setdefault((place, net), []).append((x, min(stub), max(stub)))
+
+    # Stubs of one net from the two rows of a band that come closer than the met1 spacing
+    # are filled in between where they run side by side.
+    for stubs in pad_stubs.values():
+        for number, (x, low, high) in enumerate(stubs):
+            for other_x, other_low, other_high in stubs[number + 1:]:
+                if 1e-6 < abs(other_x - x) < STUB + 0.14 and min(high, other_high) > max(low, other_low):
+                    draw.box("met1", min(x, other_x), max(low, other_low), max(x, other_x), min(high, other_high))
 
     # lanes between places
     top_edge = 0.0
