@@ -62,7 +62,7 @@ layout-drc: layout
 	$(PYTHON) scripts/drc_full.py build/gds/hacsa_periph.gds
 
 layout-png: layout
-	klayout -b -r scripts/layout_png.py -rd gds=build/gds/hacsa_periph.gds -rd png=doc/hacsa_periph_layout.png -rd width=240 -rd height=1390
+	klayout -b -r scripts/layout_png.py -rd gds=build/gds/hacsa_periph.gds -rd png=doc/hacsa_periph_layout.png -rd width=240 -rd height=1420
 
 # corner crossings, run outside CI
 CROSSINGS_FLAGS ?=

@@ -589,7 +589,18 @@ def build():
             draw.square("mcon", x, track, CONTACT)
             draw.box("met1", x - STUB / 2, track - 0.17, x + STUB / 2, track + 0.17)
         else:
-            draw.box("met1", x - STUB / 2, min(strap_low, reach_low - 0.16), x + STUB / 2, max(strap_high, reach_high + 0.16))
+            low, high = min(strap_low, reach_low - 0.16), max(strap_high, reach_high + 0.16)
+            # A strap that ends across one track of a crossing pair runs on past the other, so
+            # that both nets of the pair pass over the same met1.
+            for key, level in levels.items():
+                other = partner_level(levels, key[0], key[1])
+                if key[0] != ("zone", index) or other is None or other < level:
+                    continue
+                ys = sorted((tracks[key], tracks[(key[0], mirror_key(key[1]))]))
+                covers = [low < y + TRACK / 2 and high > y - TRACK / 2 for y in ys]
+                if any(covers) and not all(covers):
+                    low, high = min(low, ys[0] - 0.16), max(high, ys[1] + 0.16)
+            draw.box("met1", x - STUB / 2, low, x + STUB / 2, high)
         via(x, track)
     pad_stubs = {}
     for index, net, x, pad_y, flipped in block.pads:
