@@ -8,14 +8,14 @@ xtail3 tail sae vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 xtail4 tail sae vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 um in all for a 0.19 ns decision at tt
 
 * input pair, four fingers a side for the common-centroid layout
-xin_dl1 x_dl dl tail vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.4 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 16.8/0.4 a side: the longer gate cut the offset sigma from 3.67 to 3.26 mV at tt
-xin_dl2 x_dl dl tail vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.4 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 16.8/0.4 a side: the longer gate cut the offset sigma from 3.67 to 3.26 mV at tt
-xin_dl3 x_dl dl tail vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.4 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 16.8/0.4 a side: the longer gate cut the offset sigma from 3.67 to 3.26 mV at tt
-xin_dl4 x_dl dl tail vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.4 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 16.8/0.4 a side: the longer gate cut the offset sigma from 3.67 to 3.26 mV at tt
-xin_dlb1 x_dlb dlb tail vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.4 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 16.8/0.4 a side: the longer gate cut the offset sigma from 3.67 to 3.26 mV at tt
-xin_dlb2 x_dlb dlb tail vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.4 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 16.8/0.4 a side: the longer gate cut the offset sigma from 3.67 to 3.26 mV at tt
-xin_dlb3 x_dlb dlb tail vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.4 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 16.8/0.4 a side: the longer gate cut the offset sigma from 3.67 to 3.26 mV at tt
-xin_dlb4 x_dlb dlb tail vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.4 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 16.8/0.4 a side: the longer gate cut the offset sigma from 3.67 to 3.26 mV at tt
+xin_dl1 x_dl dl tail vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.4 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 16.8/0.4 a side: the longer gate cut the offset sigma from 3.67 to 3.22 mV at tt
+xin_dl2 x_dl dl tail vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.4 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 16.8/0.4 a side: the longer gate cut the offset sigma from 3.67 to 3.22 mV at tt
+xin_dl3 x_dl dl tail vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.4 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 16.8/0.4 a side: the longer gate cut the offset sigma from 3.67 to 3.22 mV at tt
+xin_dl4 x_dl dl tail vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.4 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 16.8/0.4 a side: the longer gate cut the offset sigma from 3.67 to 3.22 mV at tt
+xin_dlb1 x_dlb dlb tail vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.4 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 16.8/0.4 a side: the longer gate cut the offset sigma from 3.67 to 3.22 mV at tt
+xin_dlb2 x_dlb dlb tail vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.4 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 16.8/0.4 a side: the longer gate cut the offset sigma from 3.67 to 3.22 mV at tt
+xin_dlb3 x_dlb dlb tail vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.4 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 16.8/0.4 a side: the longer gate cut the offset sigma from 3.67 to 3.22 mV at tt
+xin_dlb4 x_dlb dlb tail vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.4 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 16.8/0.4 a side: the longer gate cut the offset sigma from 3.67 to 3.22 mV at tt
 
 * cross-coupled latch
 * The nfets are low-Vt: at L = 0.15 they match as well as nfet_01v8 and keep regenerating at ss, cold.
@@ -42,7 +42,7 @@ xprecharge_sense_dlb sense_dlb sae vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad
 xprecharge_x_dl x_dl sae vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ settles its node to VDD in the low phase
 xprecharge_x_dlb x_dlb sae vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ settles its node to VDD in the low phase
 * Equalisers, one finger at each end of the upper pfet row. Without them the discharged side,
-* pulled up while the latch is still on, bootstraps the held-high side to VDD + 244 mV at ff, cold.
+* pulled up while the latch is still on, bootstraps the held-high side to VDD + 246 mV at ff, cold.
 xequalise_sense1 sense_dl sae sense_dlb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shares the two sense nodes' charge at the reset
 xequalise_sense2 sense_dl sae sense_dlb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shares the two sense nodes' charge at the reset
 xequalise_x1 x_dl sae x_dlb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shares the two x nodes' charge at the reset

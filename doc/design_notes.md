@@ -42,17 +42,19 @@ on curves that the deck writes.
 ## Sense amplifier
 
 The StrongARM latch has its input pair on the data lines, a low-Vt nfet latch, a pfet latch and
-precharge devices on all four internal nodes and on the tail. The outputs drive a NAND SR latch
+precharge devices on all four internal nodes and on the tail, and equalisers across the sense
+nodes and across the x nodes. The outputs drive a NAND SR latch
 through two inverters each, and Q is driven from the latch.
 
 | Device | W/L (um) | Why |
 |---|---|---|
 | tail | 4 x 2/0.15 | 0.19 ns decision at 100 mV, typical, on the schematic |
-| input pair | 4 x 4/0.3 a side | cut from 4 x 6/0.3 for power, 3.7 to 4.0 mV offset sigma drawn, even finger count for the common-centroid layout |
-| latch nfets (nfet_01v8_lvt) | 4 x 4/0.15 a side | scaled with the input pair, keeps regeneration alive at ss, cold |
+| input pair | 4 x 4.2/0.4 a side | the longer gate took the offset sigma from 3.67 to 3.22 mV (sensitivity sum at tt), even finger count for the common-centroid layout |
+| latch nfets (nfet_01v8_lvt) | 4 x 4.2/0.15 a side | the core strip's width, keeps regeneration alive at ss, cold |
 | latch pfets | 4 x 1/0.15 a side | restore the high side, almost no offset weight; 1 um fingers for two common-centroid rows |
 | precharge, four inner nodes | 1/0.15 | settle each node to VDD in the low phase |
 | tail precharge | 2 x 0.5/0.15 | pulls the tail to VDD while SAE is low, so every strobe starts from the same state; one finger at each end of the core |
+| equalisers, sense and x pairs | 2 x 1/0.15 each | join each pair of inner nodes while SAE is low, so the reset cannot lift the held-high side above VDD (below) |
 
 The offset budget is 2.5 mV for the input pair and 2.3 mV for the rest. Each pair's weight was
 found by shifting one side's threshold by 5 mV and repeating the trim search at tt.
@@ -84,6 +86,78 @@ hacsa_periph gave 3.41 to 3.48 mV at 735d514 and 4.54 to 4.59 mV at 5092470 with
 The latch nfets carry a large weight because the input pair runs at a high overdrive with its
 gates near VDD, so there is little gain before the latch turns on. A longer latch made the weight
 larger and the decision slower, so we went to short, wide low-Vt devices.
+
+A 40-sample sigma has about 11% of standard error, and every extraction draws its own set of
+samples, so two drawings cannot be told apart by their 40-sample figures. We therefore sized the
+core from the sensitivity sum of model/sense_amp.py, run on the extracted netlist at tt (each
+device's threshold moved by 10 mV and the trip point searched again). The variants were made on
+a copy of the netlist of 55e6657, which has the equalisers and the 16 um core:
+
+| Variant | Sigma from sensitivities | Input pair weight | Latch nfet weight | Decision, 5 mV, tt |
+|---|---|---|---|---|
+| as drawn (4 x 4/0.3 input pair, 4 x 4/0.15 LVT latch) | 3.67 mV | 0.95 | 0.50 | 0.341 ns |
+| 7 fF more on each x node | 3.53 mV | 0.96 | 0.46 | 0.343 ns |
+| latch nfets nfet_01v8 | 3.82 mV | 0.96 | 0.56 | 0.377 ns |
+| input pair L = 0.38 | 3.40 mV | 0.95 | 0.50 | 0.370 ns |
+| input pair L = 0.4 | 3.36 mV | 0.95 | 0.50 | 0.378 ns |
+| input pair L = 0.4, core 4.2 um wide | 3.26 mV | 0.95 | 0.49 | 0.381 ns |
+| input pair L = 0.5 | 3.14 mV | 0.96 | 0.49 | 0.422 ns |
+| drawn at 66d7387 (4 x 4.2/0.4, 4 x 4.2/0.15 LVT) | 3.22 mV | 0.95 | 0.48 | 0.383 ns |
+
+In the kit a finger's threshold sigma falls faster with length than with width (4/0.3 to 4/0.4
+takes it from 3.96 to 3.24 mV), and the input pair's weight does not move, because with its gates
+near VDD its overdrive is set by the voltages rather than by its size. A regular-Vt latch raised
+its own weight (0.56 against 0.50) and slowed the decision, so the latch stays low-Vt. L = 0.5
+does not fit the 10.12 um width, and the 4.2 um core takes the block to 59.92 um of the 60 um
+allowed.
+
+Offset sigma over 40 samples with CI's draw (`signoff sim signoff/hacsa.toml offset --corner C
+--samples 40`):
+
+| Drawing | tt | sf | ss | ff | fs |
+|---|---|---|---|---|---|
+| 5092470, compact (as at b3c4d37) | 4.20 mV | 4.29 mV | | | |
+| 55e6657, equalisers | 3.73 mV | 3.71 mV | | | |
+| 66d7387, equalisers and 4.2/0.4 core | 3.08 mV | 3.10 mV | 2.81 mV | 3.13 mV | 2.98 mV |
+| 66d7387, `--seed 101` | 3.36 mV | 3.36 mV | | | |
+
+The sensitivity sum gives 3.73 mV at b3c4d37, 3.67 mV with the equalisers and 3.22 mV at 66d7387.
+The equalisers' 3 fF on each x node is worth under 2%, so most of the step from 4.2 to 3.7 mV
+over 40 samples is another draw rather than the circuit.
+
+The reset broke the plan's overshoot rule on every read. As SAE falls, the discharged side is
+pulled up through its 1 um precharge while the latch is still on, and the cross-coupled gates
+lift the held-high sense node. Two pfet equalisers with their gates on SAE, one across the sense
+nodes and one across the x nodes, now join each pair while SAE is low, so the two sides meet
+halfway before the precharges have done much. Each is two 1/0.15 fingers, one at each end of the
+upper pfet row, and is its own mirror image. Highest level above VDD at ff, -40 C, 1.98 V (sim
+access with `--at temp=-40 --at vdd=1.98`):
+
+| Node | b3c4d37 | 55e6657, equalisers | 66d7387, equalisers and 4.2 um core |
+|---|---|---|---|
+| sense_dl, sense_dlb | 246.2, 245.3 mV | 85.3, 85.4 mV | 84.2, 84.3 mV |
+| x_dl, x_dlb | 99.6, 99.5 mV | 64.2, 64.1 mV | 62.8, 62.6 mV |
+| tail | 65.2 mV | 65.1 mV | 69.2 mV |
+| dl, dlb | 75.6, 76.0 mV | 75.1, 75.6 mV | 72.1, 72.4 mV |
+| highest bitline | 85.3 mV | 85.5 mV | 85.6 mV |
+
+The bench's overshoot figure is now set by a bitline, which the amplifier does not drive. The
+equalisers slow the read a little, because SAE and the inner nodes carry them, and the longer
+input pair draws less current:
+
+| Figure | Point | b3c4d37 | 55e6657 | 66d7387 |
+|---|---|---|---|---|
+| overshoot | ff, -40 C, 1.98 V | 246.2 mV | 85.5 mV | 85.6 mV |
+| split at the strobe | ff, -40 C, 1.98 V | 235.0 mV | 226.7 mV | 218.8 mV |
+| read access | ff, -40 C, 1.98 V | 0.857 ns | 0.881 ns | 0.896 ns |
+| overshoot | fs, 125 C, 1.62 V | 150.0 mV | | 81.8 mV |
+| split at the strobe | fs, 125 C, 1.62 V | 133.1 mV | | 128.7 mV |
+| read access | fs, 125 C, 1.62 V | 1.466 ns | | 1.546 ns |
+| SAE to decision, 5 mV | ss, -40 C, 1.62 V | 0.562 ns (at 5092470) | | 0.637 ns |
+| SAE to decision, 100 mV | ss, -40 C, 1.62 V | 0.333 ns (at 5092470) | | 0.376 ns |
+| SAE to Q, 100 mV | ss, -40 C, 1.62 V | 0.711 ns (at 5092470) | | 0.757 ns |
+
+Every read of these runs was right, and no state check counted an error.
 
 The output inverters and the SR latch were first sized for gate loads only. On the first drawn
 block they drove 8 to 15 fF of wire each, so they were widened (set and reset inverters 1.26/3 um,
@@ -212,9 +286,10 @@ with the drawn periphery (sim control at afdfda7).
 ## Drawn periphery
 
 layout/hacsa_periph.py draws one bit's periphery with klayout.db: four bitline precharges, the
-data-line precharge, the column switch, the write driver and the sense amplifier, within 10.12 um
-(four cell pitches of an estimated 2.6 um cell, the bitline pairs entering on 2.6 um) and
-58.68 um tall. The first drawing, with the same devices, was 94.64 um tall.
+data-line precharge, the column switch, the write driver and the sense amplifier, 10.12 um wide
+(within four cell pitches of an estimated 2.6 um cell, the bitline pairs entering on 2.6 um) and
+59.92 um tall. The first drawing was 94.64 um tall, and the compact drawing before the
+amplifier's equalisers and its 4.2 um core 58.68 um.
 
 Devices sit in rows of strips, each strip one diffusion, with a well tap at both ends of every
 row. Sources and drains are strapped in met1, and the met2 tracks that join them run over the
@@ -231,25 +306,31 @@ their own diffusion on li1, so they need no tracks.
 | column switch, p and n | one strip for each two columns of BL or BLB, DL or DLB in the middle |
 | data-line precharge and write pull-ups | the write driver's pfets either side of the precharge |
 | write sinks | each 6 um sink folded into two 3 um fingers, the enable inverter split over both ends |
-| amplifier pfets, two rows | latch pfets A A B B over B B A A with vdd dummies, the inner nodes' precharges, the tail's precharge at both ends |
-| amplifier core, two rows | input pair and latch nfets stacked, A A B B over B B A A, the tail's switches at both ends |
+| amplifier pfets, two rows | latch pfets A A B B over B B A A with vdd dummies, the inner nodes' precharges with a finger of each equaliser at both ends, the tail's precharge at both ends |
+| amplifier core, two rows | input pair and latch nfets stacked on 4.2 um, A A B B over B B A A, the tail's switches at both ends |
 | output path, p and n | set and reset inverters, SR latch, Q driver |
 
 The amplifier is one group of four rows inside a tap ring: n-tap around the two pfet rows and
 p-tap around the two core rows, changing over where the well ends in the band between them. On
 each side of a core row the input pair's two fingers hold the latch nfets' two fingers between
 them (tail, x, sense, x, tail), so the input pair and the latch nfets are both common-centroid in
-the same two rows, with a tail dummy at each end. The tail's four switches sit at the ends of the
-core rows, below the two halves of its precharge at the ends of the lower pfet row. The tail
-precharge stays in. Removed from copies of the macro decks at 1e6a78f it saved about 12 uW and
-cost 23 mV of split at tt, and it keeps the tail at a known level at the start of every strobe.
+the same two rows, with a tail dummy at each end. The dummies are 0.15 um long against the
+input pair's 0.4 um, which keeps the block within 10.12 um. The tail's four switches sit at the
+ends of the core rows, below the two halves of its precharge at the ends of the lower pfet row.
+The tail precharge stays in. Removed from copies of the macro decks at 1e6a78f it saved about
+12 uW and cost 23 mV of split at tt, and it keeps the tail at a known level at the start of every
+strobe.
 
 A net whose track runs from its lane on one side to its devices on the other crosses its
 partner's mirror image. Such a pair lies on two adjacent levels between two supply tracks, so
 each net sees its partner and one shield whichever of the two is on top, and each runs its
 stubs on to the farther of the two tracks, so both carry the same met1. Without the shields the
 net nearer to SAE's track took 0.36 fF more of SAE than its partner, and the amplifier had a
-systematic offset of about -15 mV.
+systematic offset of about -15 mV. The equalisers made the x nodes such a pair over the upper
+pfet row, where the upper x track lay across the ends of the vdd straps and the lower one did
+not. x_dl then took 0.078 fF more of vdd than x_dlb and the systematic offset was +0.86 mV at tt.
+A strap that ends across one track of a crossing pair now runs on past the other, which left
+0.02 fF between them and +0.39 mV.
 
 The offset is sensitive to the data lines' own capacitance. On a copy of the extracted netlist
 0.3 fF more on DL moved the systematic offset from -0.39 to -2.11 mV and 0.3 fF more on DLB to
@@ -270,22 +351,30 @@ centre lane.
 | kit's full KLayout deck, front-end rules on | `make layout-drc` at 5092470 | 0 errors |
 | offset sigma, 20 samples, tt and sf | signoff run signoff/hacsa_periph.toml at 5092470 | 4.54 to 4.59 mV |
 | systematic offset, mismatch off | signoff run signoff/hacsa_periph.toml at 5092470 | +0.23 mV at tt, -0.08 mV at sf |
+| signoff drc, lvs, pex of hacsa_periph, and its layout fault caught | signoff run signoff/hacsa_periph.toml at 66d7387 | passed |
+| kit's full KLayout deck, front-end rules on | `make layout-drc` at 66d7387 | 0 errors |
+| offset sigma, 20 samples, tt and sf | signoff run signoff/hacsa_periph.toml at 66d7387 | 3.50 to 3.51 mV |
+| systematic offset, mismatch off | signoff run signoff/hacsa_periph.toml at 66d7387 | +0.39 mV at tt, +0.08 mV at sf |
 
 Wire capacitance of the extracted block (Magic, wiring only), summed per net, first at a251973
 with the 24 um core, then at 40da7b9 with the 16 um core, half straps and packed bands, and at
-5092470 with the compact drawing:
+5092470 with the compact drawing, and at 66d7387 with the equalisers and the 4.2 um core:
 
-| Net | a251973 (fF) | 40da7b9 (fF) | 5092470 (fF) |
-|---|---|---|---|
-| tail | 28.2 | 20.1 | 21.9 |
-| sense_dl, sense_dlb | 27.2, 27.2 | 22.0, 22.1 | 20.3, 20.3 |
-| x_dl, x_dlb | 27.2, 27.3 | 18.7, 18.7 | 11.7, 11.7 |
-| dl, dlb | 26.3, 26.4 | 22.3, 22.4 | 24.6, 24.6 |
-| sae | 22.0 | 18.4 | 14.5 |
-| stored, stored_b | 12.9, 14.9 | 11.7, 13.4 | 7.8, 9.6 |
-| set_b, reset_b | 11.3, 11.3 | 10.1, 10.1 | 6.4, 6.5 |
-| set, reset | 9.1, 9.2 | 8.5, 8.7 | 8.2, 8.3 |
-| q | 7.7 | 7.3 | 7.2 |
+| Net | a251973 (fF) | 40da7b9 (fF) | 5092470 (fF) | 66d7387 (fF) |
+|---|---|---|---|---|
+| tail | 28.2 | 20.1 | 21.9 | 22.2 |
+| sense_dl, sense_dlb | 27.2, 27.2 | 22.0, 22.1 | 20.3, 20.3 | 22.9, 23.0 |
+| x_dl, x_dlb | 27.2, 27.3 | 18.7, 18.7 | 11.7, 11.7 | 14.9, 14.9 |
+| dl, dlb | 26.3, 26.4 | 22.3, 22.4 | 24.6, 24.6 | 25.4, 25.4 |
+| sae | 22.0 | 18.4 | 14.5 | 16.5 |
+| stored, stored_b | 12.9, 14.9 | 11.7, 13.4 | 7.8, 9.6 | 7.8, 9.5 |
+| set_b, reset_b | 11.3, 11.3 | 10.1, 10.1 | 6.4, 6.5 | 6.4, 6.5 |
+| set, reset | 9.1, 9.2 | 8.5, 8.7 | 8.2, 8.3 | 8.2, 8.3 |
+| q | 7.7 | 7.3 | 7.2 | 7.2 |
+
+The equalisers' tracks over the upper pfet row added about 3 fF to each x node and 2.6 fF to each
+sense node. The data lines' coupling to the bitlines did not move (within 0.07 fF a column), and
+SAE now couples 0.43 fF and the tail 0.82 fF to each data line.
 
 The amplifier's moving nets (tail, SAE and the four inner nodes) carry 100 fF of wire against
 120 fF before. That is less than the cut in height suggests, because the lanes that join the
@@ -388,6 +477,19 @@ gives 348.5 uW for the eight peripheries (357.3 uW before), 26.3 uW for SAE (29.
 for WEN (19.3 uW), the rest within 1.5 uW of the split above. The amplifier's moving nets lost
 20 fF of wire a bit, worth about 13 uW in eight bits, and the wider output path gave back a few
 uW of it.
+
+The amplifier's equalisers and its larger core cost 17 uW (`signoff sim signoff/hacsa.toml power
+--corner tt`, after the later control changes):
+
+| Drawing | Power | Read | Write |
+|---|---|---|---|
+| b3c4d37 | 0.675 mW | 15.90 pJ | 11.16 pJ |
+| 55e6657, equalisers | 0.685 mW | 16.29 pJ | 11.16 pJ |
+| 66d7387, equalisers and 4.2/0.4 core | 0.693 mW | 16.51 pJ | 11.24 pJ |
+
+The equalisers' 10 uW is their gates on SAE (four 1 um pfets a bit) and the 3 fF of wire and
+diffusion they add to each inner node. The core's 7 uW is the input pair's longer gates, which the
+kickback charges from the data lines on every read, and 5% more diffusion on the x and sense nodes.
 
 ## Read-path model
 
