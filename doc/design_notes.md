@@ -889,6 +889,26 @@ which also makes signoff start two runs at a time.
     for 90 runs in CI. The bench now includes the write driver's and the column switch's
     schematics alone, with the same margin (545 mV at fs, -40 C).
 
+50. With DPCHB waiting for SAE, the amplifier's held-high sense node still reached VDD + 232 to
+    246 mV at ff, -40 C, 1.98 V, and its x nodes VDD + 99 to 102 mV (sim access at b3c4d37). The
+    review had put it down to the data-line precharge, but a copy with DPCHB held 0.9 ns after SAE
+    still gave +235 mV. It is the amplifier's own reset: as SAE falls, the discharged side is
+    pulled up through 1 um pfets while the latch is still on, and the cross-coupled gates lift the
+    held-high node. Equalisers on the sense and x node pairs, gates on SAE, took the sense nodes to
+    +84 mV and the x nodes to +63 mV (sim access at 66d7387).
+
+51. The equalisers made x_dl and x_dlb a crossing track pair, and the upper x track lay across the
+    ends of the vdd straps while the lower one did not: x_dl took 0.078 fF more of vdd, and the
+    systematic offset was +0.86 mV at tt (signoff run of hacsa_periph at cac872e, limit 0.5 mV).
+    Such straps now run past both tracks (+0.39 mV at tt, +0.08 mV at sf).
+
+52. With the input pair at 0.4 um, two sense_dlb gate stubs from the two rows that share a band
+    came 0.085 um apart (met1 spacing, m1.2). Metal now fills the gap between stubs of one net.
+
+53. A regular-Vt latch, tried for matching, decided in 0.765 ns at ss, -40 C, 1.62 V with 5 mV
+    against the row's 0.8 ns, and its offset sensitivity sum was higher (3.82 against 3.67 mV),
+    so the latch nfets stay low-Vt.
+
 ## Notes on the plan
 
 - The kit's combined models give the pfet_01v8 mismatch no geometry factor, so a 0.42/0.15 pfet
