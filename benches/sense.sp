@@ -24,8 +24,9 @@ xbuffer_cs0b select_b_source 0 0 vdd_bench vdd_bench cs0b sky130_fd_sc_hd__buf_2
 * sae drives eight sense amplifiers, so it comes from a buf_8 here
 xbuffer_sae fire_source 0 0 vdd_bench vdd_bench sae sky130_fd_sc_hd__buf_8
 
-* the other seven sense amplifiers on sae (15 fF each) and the wire across eight bits
-cload_sae sae 0 120f
+* the other seven sense amplifiers on sae (about 46 fF each: 2.55 um2 of gate and 16.5 fF of
+* their own wire in the extraction) and 17 fF of wire across eight bits
+cload_sae sae 0 340f
 
 * bitlines 50 mV below VDD on average, dl above dlb by trim in the first read and below it in the second
 vdrop_bl vdd bl_source pwl(0 {0.05-trim/2} 2.6n {0.05-trim/2} 2.7n {0.05+trim/2})
