@@ -909,6 +909,19 @@ which also makes signoff start two runs at a time.
     against the row's 0.8 ns, and its offset sensitivity sum was higher (3.82 against 3.67 mV),
     so the latch nfets stay low-Vt.
 
+54. Every access run at sf, 125 C, 1.62 V, the nominal point and its ten mismatch samples, stopped
+    at its first step from the .ic values (time step too small at 0.1 ps in a latch pfet of bit 7's
+    amplifier; sim access at 34121d1), on the compact periphery with and without the equalisers.
+    The other corners and sf at the other points started. On copies of the failing deck the data
+    lines, the bitlines or CSB started at their precharged levels, the SR latches in the other
+    state, a larger gmin, an rshunt of 1e12 or 1e15 ohm, no device bypass, Sparse 1.3 in place
+    of KLU, a 1 ps print step and the bitlines' RC ladders started at VDD all stopped the same
+    way, and so did Gear integration in the HSPICE-compatible mode (hs or hsa) that the benches
+    ran in. With ngspice in its own mode and Gear integration the run started and ran to the end
+    (split 143.2 mV, 1,666 time points, against 1,275 at tt with the trapezoidal rule), so the
+    configuration unsets ngbehavior and the access deck integrates with Gear. The data lines
+    still start at VDD in every macro bench, since that is their low-phase level.
+
 ## Notes on the plan
 
 - The kit's combined models give the pfet_01v8 mismatch no geometry factor, so a 0.42/0.15 pfet
