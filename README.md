@@ -4,7 +4,9 @@ Hacsa is a synchronous single-port SRAM of 128 words by 8 bits, built from 6T ce
 SKY130 kit's 1.8 V devices, for an automotive sensor-interface chip. It runs from 1.62 to 1.98 V
 and from -40 to 125 C, with one access a clock cycle. A read is strobed by a fixed inverter
 delay chain, and the margin that a fixed strobe costs is won back by a low-offset StrongARM
-sense amplifier whose input pair is sized from the offset and split budget.
+sense amplifier whose input pair is sized from the offset and split budget. The read's word line
+ends at the earlier of a fixed cut and the trip of a replica column, so that strong cells do not
+discharge the half-selected bitlines further than the read needs.
 
 ```
              A[6:2]        A[1:0]      CLK CE WE        D[7:0]

@@ -537,6 +537,17 @@ for WEN (19.3 uW), the rest within 1.5 uW of the split above. The amplifier's mo
 20 fF of wire a bit, worth about 13 uW in eight bits, and the wider output path gave back a few
 uW of it.
 
+The control block was then sized for its measured loads (sim power at f667aab on the 94.64 um
+drawing, split with scripts/power_split.py): the two replicas run in writes only, the
+column-select replica at quarter scale (19.5 to 6.0 uW) and the word-line replica at half scale in
+writes (16.4 to 8.1 uW), a sharper precharge clock, and lighter DPCHB and LCLKB drivers, for
+0.705 to 0.676 mW. Most of the remaining loads of the control block are set by the periphery
+(PCHB about 150 fF, WEN 210 fF, CS and CSB 70 and 65 fF), and the decoders already draw close to
+C V^2. The replica column costs about 20 uW of its own (its bitline swings fully on every read,
+and its trip driver, word line and the switch's copy of the WLON driver switch with it) and saves
+about 6 uW of bitline swing at tt: 0.720 against 0.705 mW on its own (sim power at 0e01f73).
+Together with the compact drawing the macro drew 0.675 mW (sim power at b3c4d37).
+
 The amplifier's equalisers and its larger core cost 17 uW (`signoff sim signoff/hacsa.toml power
 --corner tt`, after the later control changes):
 
