@@ -136,7 +136,7 @@ xn_strobe_late strobe_b read_late strobe_n vss sky130_fd_pr__nfet_01v8 w=6 l=0.1
 xn_strobe_read strobe_n read vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as the stack top
 xp_strobe_late strobe_b read_late vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ holds strobe_b in the chain's reset
 xp_strobe_read strobe_b read vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ ends SAE at the falling clock, 40 fF in 125 ps
-xp_sae sae strobe_b vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ eight drawn sense amplifiers (about 46 fF each with their own wire) and 17 fF across the bits, about 385 fF (300 ps at tt before the equalisers added 60 fF)
+xp_sae sae strobe_b vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ eight drawn sense amplifiers and their wire, about 340 fF (300 ps at tt before the equalisers added 60 fF)
 xn_sae sae strobe_b vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half the pfet
 
 * word-line replica
