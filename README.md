@@ -58,62 +58,42 @@ behavioural Verilog view.
 
 ## Results
 
-All figures below come from `.ci/run` in a clean clone of commit f847619 on 2026-12-26, held to
-two cores of this machine with `taskset -c 0,1` as on the project's 2-core machines (`signoff run`
-of signoff/hacsa.toml and signoff/hacsa_periph.toml). Every macro row simulates the extracted
-netlist of the drawn periphery. Each figure is the worst over the corners, points and samples
-that the row runs. The run ended in SIGNOFF OPEN for hacsa, with the two rows that failed (power
-and half_select_swing) on the pending list, and in SIGNOFF PASS for hacsa_periph. Every figure
-of the circuit rows equals that of the CI of 0107bbc.
+The circuit of commit 152cf20 has the compact periphery (10.12 by 59.92 um), the replica column
+that ends the read's word line, the amplifier's equalisers and its 16.8/0.4 um core, and the
+leaner control block. Its `.ci/run` was started in a clean clone on 2026-12-26, held to four
+cores with `taskset -c 0-3`, and was stopped at the end of the working session after its
+function and offset benches and 15 of the access bench's 51 runs. The figures below come from
+that run where it got to, and otherwise from the `signoff sim` run named in the row ("sim BENCH
+at COMMIT", one bench at the corner and point given). No complete CI of this circuit exists yet,
+so no verdict is claimed for it. The last complete CI, of the earlier circuit (commit f847619),
+ended in SIGNOFF OPEN for hacsa and SIGNOFF PASS for hacsa_periph. Every macro figure simulates
+the extracted netlist of the drawn periphery.
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| function_tt: bits read wrong, typical | at most 0 | 0 | tt | met |
-| function: bits read wrong, every corner | at most 0 | 0 | all five corners | met |
-| offset_sigma: SA input offset sigma, untrimmed | at most 6 mV | 3.96 mV | tt, 40 samples | met |
-| offset_sigma_stretch (stretch goal) | at most 4 mV | 3.96 mV | tt, 40 samples | met |
-| split: data-line split at the strobe, 125 C | at least 60 mV | 134.2 mV | fs, 1.62 V | met |
-| access: read access, every corner | at most 4.5 ns | 2.074 ns | ss, -40 C | met |
-| access_tt: read access, typical | at most 2.5 ns | 1.355 ns | tt | met |
-| write: clock edge to cell flip | at most 3 ns | 0.863 ns | ss, -40 C | met |
-| read_mismatch: bits read wrong under mismatch | at most 0 | 0 | sf, ss and fs, 10 samples each | met |
-| read_snm: cell read SNM | at least 120 mV | 306.5 mV | sf, 125 C | met |
-| read_snm_mismatch: sigma/mean of read SNM | at most 0.1667 | 0.0419 | sf, 40 samples | met |
-| power: supply power at 50 MHz | at most 0.6 mW | 0.705 mW | tt | **not met**, pending with three attempts |
-| model_split: model split against the transistors, 125 C | at most 15 % | 1.84 % | ff | met |
-| model_fail_stretch (stretch goal): model read failure per bit | at most 1e-9 | 1.4e-87 | sf, 125 C | met |
-| bist_bench: self-checking bench failures | at most 0 | 0 | 25 planted memory faults and a clean memory | met |
-| bist_reset: outputs unknown after reset | at most 0 | 0 | RTL and Yosys netlist | met |
-| bist_setup_slow, bist_setup_fast: setup slack at 50 MHz, 5% derate | at least 0 ns | 2.084 and 3.282 ns | slow, fast | met |
-| bist_hold_slow, bist_hold_fast: hold slack, 5% derate | at least 0 ns | 0.559 and 0.182 ns | slow, fast | met |
-| bist_route: detailed-route violations | at most 0 | 0 | | met |
-| offset_sigma_drawn: offset sigma of the drawn block | at most 6 mV | 3.68 mV | sf, 20 samples | met |
-| write_margin_mismatch (own row): sigma/mean of write margin | at most 0.1667 | 0.0573 | fs, -40 C, 40 samples | met |
-| sense_decision (own row): SA decision with 5 mV | at most 0.8 ns | 0.537 ns | ss | met |
-| precharge_equal (own row): pairs apart after a 3 ns low phase | at most 1 mV | 0.188 mV | ff, -40 C | met |
-| precharge_level (own row): lines below VDD after a 3 ns low phase | at most 50 mV | 0.179 mV | ss, 125 C | met |
-| latch_close (own row): CLK pin to input latches closed | at most 0.3 ns | 0.194 ns | ss | met |
-| word_line_rules (own row): word-line and pulse faults per cycle | at most 0 | 0 | all five corners | met |
-| column_select_rules (own row): column-select faults per cycle | at most 0 | 0 | all five corners | met |
-| precharge_lead (own row): precharge off before the word line | at least 0 ns | 0.112 ns | ff | met |
-| precharge_lag (own row): precharge on after the word line is down | at least 0 ns | 0.153 ns | ff | met |
-| dl_precharge_after_switch (own row): DPCHB on after the switch is off | at least 0 ns | 0.083 ns | ff | met |
-| word_line_cut (own row): far word line down before the SA tail falls | at least 0 ns | 0.127 ns | ff, 125 C | met |
-| switch_cut (own row): column switch off before the SA tail falls | at least 0 ns | 0.036 ns | ff, 125 C | met |
-| half_select_swing (own row): half-selected bitline swing in a read | at most 700 mV | 891.2 mV | ff, -40 C | **not met**, pending with three attempts |
-| init_state_* (own rows): .ic nodes that lost their level 100 ps in | at most 0 | 0 | every point of access, split, write, power, control, sense | met |
-| offset_systematic (own row): drawn block's offset, mismatch off | -0.5 to 0.5 mV | +0.23 mV | tt (-0.23 mV at sf) | met |
+| Row | Limit | Worst figure | Where | Run | Status |
+|---|---|---|---|---|---|
+| function_tt: bits read wrong, typical | at most 0 | 0 | tt | CI of 152cf20 | met |
+| function: bits read wrong, every corner | at most 0 | 3 | ss, -40 C: row 16 read after row 15 with the address settled 0.50 ns ahead raised no word line | CI of 152cf20 | **not met**, pending |
+| offset_sigma, offset_sigma_stretch: SA offset sigma, 40 samples | at most 6 mV (stretch 4 mV) | 2.93 mV | sf (tt 2.91, ff 2.86, fs 2.93; ss not reached) | CI of 152cf20 | met at the four corners run |
+| split: split at the strobe, 125 C | at least 60 mV | 123.4 mV | ff, 1.62 V (fs 125.1, sf 143.2, ss 132.8, tt 137.2 mV at 1.62 V) | CI of 152cf20, 125 C points | met where run |
+| access: read access, every corner | at most 4.5 ns | 1.876 ns | ss, -40 C | sim access at b3c4d37, before the equalisers | met |
+| access_tt: read access, typical | at most 2.5 ns | 1.253 ns | tt | sim access at 152cf20 | met |
+| write: clock edge to the cell flipping | at most 3 ns | 0.874 ns | ss, -40 C | sim access at 0e01f73 | met |
+| read_mismatch: bits read wrong under mismatch | at most 0 | 0 | ss and fs, 10 samples each (sf did not start then, design failure 54) | sim access at 4d65619, before the equalisers | met where run |
+| power: supply power at 50 MHz | at most 0.6 mW | 0.693 mW (16.51 pJ a read, 11.24 pJ a write) | tt | sim power at 6aeb461 | **not met**, pending |
+| half_select_swing (own): half-selected swing in a read | at most 700 mV | 707.5 mV | ff, -40 C, 1.98 V | sim access at b3c4d37 | **not met**, pending |
+| overshoot (own): highest level above VDD of bitlines, data lines and SA nodes | -100 to 100 mV | 93.9 mV | ff, 125 C, 1.98 V | CI of 152cf20 | met where run |
+| dl_precharge_after_strobe (own): DPCHB on after SAE is down | at least 0 ns | -0.0017 ns | ff, 125 C, 1.98 V | CI of 152cf20 | **not met**, pending |
+| input_setup_tested, input_hold_tested (own): setup and hold the access bench gives at the pins | at most 0.5 ns | 0.5012 and 0.4755 ns | ss, 125 C, 1.62 V; tt, -40 C | CI of 152cf20 | setup **not met**, pending |
+| input_setup_tested_function, input_hold_tested_function (own) | at most 0.5 ns | 0.5026 and 0.4793 ns | ss; ff | CI of 152cf20 | setup **not met**, pending |
+| sense_decision (own): SA decision with 5 mV | at most 0.8 ns | 0.766 ns | ss | sim sense at 6aeb461, SAE loaded by the other seven amplifiers as extracted | met |
+| offset_systematic (own): drawn block's offset, mismatch off | -0.5 to 0.5 mV | +0.39 mV | tt (+0.08 mV at sf) | signoff run of hacsa_periph at 66d7387 | met |
+| offset_sigma_drawn: offset sigma of the drawn block, 20 samples | at most 6 mV | 3.51 mV | tt and sf | signoff run of hacsa_periph at 66d7387 | met |
 
-The planted faults were each caught in the same run: a predecoder output tied active by
-word_line_rules, an access device typed 5 um wide by read_snm and by the model's cell check
-(`make model-check`: its weaker lobe falls to 117.9 mV against the specification's 120 mV and its
-failure term rises from 1.4e-87 to 2.2e-16 per bit), the input pair's gate wiring swapped in the
-layout by lvs of hacsa_periph, and the self-test's down-address elements run upward by bist_bench.
-Each is a patch under tests/faults/ that signoff applies to a copy.
-
-Rows marked "own row" are the project's own, in signoff/hacsa.toml and signoff/hacsa_periph.toml;
-the rest are the specification's. Every macro row simulates the extracted netlist of the drawn
-periphery. signoff/pending lists what is not met or not built yet, and `make pending` prints it.
+The other rows (cell SNM and write margin under mismatch, the control bench's rules, the model's
+agreement and failure probability, the self-test controller and its flow, and the planted faults)
+were not reached by the run above and have no figure on this circuit here. Their figures on the
+earlier circuit are in the CI of f847619. signoff/pending lists every row that is not met, and
+`make pending` prints it.
 
 ## Commands
 
@@ -169,6 +149,12 @@ counts any that lost its level (rows init_state_*).
 | doc/ | datasheet.md with its plots, design_notes.md (sizing, figures and every design failure), design_review.rst (review findings and what covers them), the layout picture |
 
 ## Run time
+
+The run time of the current circuit has not been measured. Its `.ci/run` (commit 152cf20, four
+cores) was stopped after about 40 minutes of wall time with its function and offset benches done
+and 15 of the 51 access runs, and the access deck now integrates with Gear, which took the access
+run at tt from 1,275 to 1,792 time points (design notes, failure 54), so the figures below, from
+the earlier circuit, no longer stand for it. signoff/pending carries the budget as ci_run_time.
 
 Measured in the `.ci/run` of commit f847619 in a clean clone on 2026-12-26, with an empty HOME,
 held to two cores with `taskset -c 0,1` (this machine has 8; the project's machines have 2, and

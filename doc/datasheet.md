@@ -1,10 +1,10 @@
 # Hacsa datasheet
 
-Hacsa is a synchronous 128-word by 8-bit single-port SRAM macro on SKY130 for 1.62 to 1.98 V and -40 to 125 C. Every access takes one clock cycle. The rising edge of CLK starts a read or a write, a read returns its word on Q within the high phase, and Q holds that word until the next read completes. The array is 32 rows by 32 columns of 6T cells, four columns to a bit. The read is strobed by a fixed inverter delay chain, and the margin this costs is won back by a StrongARM sense amplifier whose 16/0.3 um input pair is drawn common-centroid for an untrimmed offset sigma under 4 mV.
+Hacsa is a synchronous 128-word by 8-bit single-port SRAM macro on SKY130 for 1.62 to 1.98 V and -40 to 125 C. Every access takes one clock cycle. The rising edge of CLK starts a read or a write, a read returns its word on Q within the high phase, and Q holds that word until the next read completes. The array is 32 rows by 32 columns of 6T cells, four columns to a bit. The read is strobed by a fixed inverter delay chain, and the margin this costs is won back by a StrongARM sense amplifier whose 16.8/0.4 um input pair is drawn common-centroid for an untrimmed offset sigma of about 3 mV. A replica column ends the read's word line early where the cells are strong.
 
 A March C- self-test controller (rtl/hacsa_bist.sv) sits beside the macro and closes timing at 50 MHz on sky130_fd_sc_hd.
 
-Every figure below comes from the whole `.ci/run` of commit f847619 in a clean clone ("CI of f847619"), held to two cores. The waveform and the failure curve are reruns of that run's own access deck at tt and model inputs at fs, 125 C. Later commits changed only documents.
+The timing, electrical, power and failure tables and the plots below are still those of the earlier circuit, from the whole `.ci/run` of commit f847619 in a clean clone ("CI of f847619"), held to two cores: a periphery 94.64 um tall, no replica column, no equalisers in the sense amplifier, and inputs settled 0.65 to 0.72 ns ahead of the clock. The circuit of commit 152cf20 has not had a complete CI yet. Its figures, from the part of its CI that ran and from named `signoff sim` runs, are in the README (Results): read access 1.876 ns at ss, -40 C and 1.253 ns at tt, offset sigma 2.86 to 2.93 mV over 40 samples, 0.693 mW at tt (16.51 pJ a read and 11.24 pJ a write), and three wrong bits at ss, -40 C when all five row-address bits settle only 0.50 ns before the clock.
 
 ## Pins
 
@@ -113,13 +113,15 @@ All from the CI of f847619. At tt, ff and sf the failure is set by the cell's re
 
 ## Layout
 
-One bit's periphery (four bitline precharges, the data-line precharge, the 4:1 column switch, the write driver and the sense amplifier with its SR latch and Q driver) is drawn by layout/hacsa_periph.py at four cell pitches wide. It is 10.12 by 94.64 um, clean in the kit's DRC and in LVS, and simulated from its extraction in every bench. The array, decoders and control are simulated from their schematics with estimated wire loads. They are not drawn yet.
+One bit's periphery (four bitline precharges, the data-line precharge, the 4:1 column switch, the write driver and the sense amplifier with its SR latch and Q driver) is drawn by layout/hacsa_periph.py at four cell pitches wide. It is 10.12 by 59.92 um (94.64 um in the earlier drawing), clean in the kit's DRC and in LVS (signoff run of hacsa_periph at 66d7387), and simulated from its extraction in every bench. The picture below is the current drawing. The array, decoders and control are simulated from their schematics with estimated wire loads. They are not drawn yet.
 
 ![Drawn periphery of one bit](hacsa_periph_layout.png)
 
 ## Not yet done
 
-- Supply power is 0.705 mW against the specification's 0.6 mW, as described under Power.
-- Half-selected bitlines swing 891 mV at ff, -40 C, 1.98 V against the project's own 700 mV. The three attempts are in the design notes (Read timing).
+- Supply power is 0.693 mW against the specification's 0.6 mW (sim power at 6aeb461).
+- Half-selected bitlines swing 707.5 mV at ff, -40 C, 1.98 V against the project's own 700 mV, with the replica column (sim access at b3c4d37).
+- The function bench reads three bits wrong at ss, -40 C when all five row-address bits settle 0.50 ns before the clock, so the 0.5 ns setup is not met there.
+- The tables and plots of this datasheet have not been brought to the current circuit.
 - The array, decoders and control are not drawn. A 16 by 16 extracted array and a replica-bitline strobe are later work.
 - The self-test controller's flow is judged on its own extraction at nominal RC, and its GDS has not been through DRC or LVS.

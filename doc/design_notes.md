@@ -933,6 +933,16 @@ which also makes signoff start two runs at a time.
     configuration unsets ngbehavior and the access deck integrates with Gear. The data lines
     still start at VDD in every macro bench, since that is their low-phase level.
 
+55. With every other cycle's inputs settling 0.50 ns before the CLK pin's edge, the function bench
+    at ss, -40 C, 1.62 V read bit 7 wrong once and raised no word line twice, both times in a read
+    of address 65 (row 16) right after address 63 (row 15), where all five row-address bits change
+    (.ci/run of 152cf20; the other four corners read every bit). The word line stayed under 25 mV,
+    so the read was cut before the row decode had settled. The read window's start has not yet
+    been timed against the address path at the setup limit; the row stands on signoff/pending.
+    The same run gave the latest input 0.5026 ns ahead of the clock at ss, -40 C in the function
+    bench and 0.5012 ns in the access bench at ss, 125 C, so the source timing still gives the
+    late inputs a few ps more than 0.5 ns there; both rows are on signoff/pending too.
+
 ## Notes on the plan
 
 - The kit's combined models give the pfet_01v8 mismatch no geometry factor, so a 0.42/0.15 pfet
