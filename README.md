@@ -86,7 +86,7 @@ the extracted netlist of the drawn periphery.
 | input_setup_tested, input_hold_tested (own): setup and hold the access bench gives at the pins | at most 0.5 ns | 0.5012 and 0.4755 ns | ss, 125 C, 1.62 V; tt, -40 C | CI of 152cf20 | setup **not met**, pending |
 | input_setup_tested_function, input_hold_tested_function (own) | at most 0.5 ns | 0.5026 and 0.4793 ns | ss; ff | CI of 152cf20 | setup **not met**, pending |
 | sense_decision (own): SA decision with 5 mV | at most 0.8 ns | 0.766 ns | ss | sim sense at 6aeb461, SAE loaded by the other seven amplifiers as extracted | met |
-| offset_systematic (own): drawn block's offset, mismatch off | -0.5 to 0.5 mV | +0.39 mV | tt (+0.08 mV at sf) | signoff run of hacsa_periph at 66d7387 | met |
+| offset_systematic (own): drawn block's offset, mismatch off | -0.5 to 0.5 mV | -0.39 mV | sf (-0.23 mV at tt) | sim offset of hacsa_periph at 37dc18f | met |
 | offset_sigma_drawn: offset sigma of the drawn block, 20 samples | at most 6 mV | 3.51 mV | tt and sf | signoff run of hacsa_periph at 66d7387 | met |
 
 The other rows (cell SNM and write margin under mismatch, the control bench's rules, the model's

@@ -930,7 +930,8 @@ which also makes signoff start two runs at a time.
     way, and so did Gear integration in the HSPICE-compatible mode (hs or hsa) that the benches
     ran in. With ngspice in its own mode and Gear integration the run started and ran to the end
     (split 143.2 mV, 1,666 time points, against 1,275 at tt with the trapezoidal rule), so the
-    configuration unsets ngbehavior and the access deck integrates with Gear. The data lines
+    configuration unsets ngbehavior, the model's block runs use ngspice's own mode too (its copy
+    of the access deck stopped the same way at sf), and the access deck integrates with Gear. The data lines
     still start at VDD in every macro bench, since that is their low-phase level.
 
 55. With every other cycle's inputs settling 0.50 ns before the CLK pin's edge, the function bench
