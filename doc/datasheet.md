@@ -4,7 +4,7 @@ Hacsa is a synchronous 128-word by 8-bit single-port SRAM macro on SKY130 for 1.
 
 A March C- self-test controller (rtl/hacsa_bist.sv) sits beside the macro and closes timing at 50 MHz on sky130_fd_sc_hd.
 
-The timing, electrical, power and failure tables and the plots below are still those of the earlier circuit, from the whole `.ci/run` of commit f847619 in a clean clone ("CI of f847619"), held to two cores: a periphery 94.64 um tall, no replica column, no equalisers in the sense amplifier, and inputs settled 0.65 to 0.72 ns ahead of the clock. The circuit of commit 152cf20 has not had a complete CI yet. Its figures, from the part of its CI that ran and from named `signoff sim` runs, are in the README (Results): read access 1.876 ns at ss, -40 C and 1.253 ns at tt, offset sigma 2.86 to 2.93 mV over 40 samples, 0.693 mW at tt (16.51 pJ a read and 11.24 pJ a write), and three wrong bits at ss, -40 C when all five row-address bits settle only 0.50 ns before the clock.
+The timing, electrical, power and failure tables and the plots below are still those of the earlier circuit, from the whole `.ci/run` of commit f847619 in a clean clone ("CI of f847619"), held to two cores: a periphery 94.64 um tall, no replica column, no equalisers in the sense amplifier, and inputs settled 0.65 to 0.72 ns ahead of the clock. The circuit of commit 152cf20 has not had a complete CI yet. Its figures, from the part of its CI that ran and from named `signoff sim` runs, are in the README (Results): read access 1.936 ns at ss, -40 C and 1.253 ns at tt, half-selected bitlines 669.2 mV at ff, -40 C, offset sigma 2.86 to 2.93 mV over 40 samples, 0.693 mW at tt (16.51 pJ a read and 11.24 pJ a write), and three wrong bits at ss, -40 C when all five row-address bits settle only 0.50 ns before the clock.
 
 ## Pins
 
@@ -120,7 +120,6 @@ One bit's periphery (four bitline precharges, the data-line precharge, the 4:1 c
 ## Not yet done
 
 - Supply power is 0.693 mW against the specification's 0.6 mW (sim power at 6aeb461).
-- Half-selected bitlines swing 707.5 mV at ff, -40 C, 1.98 V against the project's own 700 mV, with the replica column (sim access at b3c4d37).
 - The function bench reads three bits wrong at ss, -40 C when all five row-address bits settle 0.50 ns before the clock, so the 0.5 ns setup is not met there.
 - The tables and plots of this datasheet have not been brought to the current circuit.
 - The array, decoders and control are not drawn. A 16 by 16 extracted array and a replica-bitline strobe are later work.

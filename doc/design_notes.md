@@ -228,8 +228,10 @@ and the half-selected data against the read):
 | sf, -40 C, 1.62 V | 134.1 mV | 581.9 mV | 1.671 ns | | 0.464 ns | 0.640 ns |
 | fs, 125 C, 1.62 V | 133.1 mV | 375.6 mV | 1.466 ns | 0.768 ns | | |
 
-The replica took the half-selected swing at ff, -40 C from 921 to 707.5 mV on the same bench, but
-not under 700 mV. Its discrimination is narrow: its word line's lead and its trip are gate delays
+The replica took the half-selected swing at ff, -40 C from 921 to 707.5 mV on the same bench.
+With the amplifier's equalisers, Gear integration and ngspice's own mode (failure 54) the same
+point gave 669.2 mV, and no other point of that run came above 584 mV (.ci/run of 152cf20, which
+did not reach fs, -40 C and tt, 125 C). Its discrimination is narrow: its word line's lead and its trip are gate delays
 that scale like the fixed path, so it gains on the fixed cut only through the cells' strength.
 The split at sf, -40 C falls steeply with the window (134.1 mV with a 0.172 ns word line, 74.8 mV
 with 0.144 ns), because there the switch's pfet turns on late and most of the split reaches the
@@ -893,7 +895,7 @@ which also makes signoff start two runs at a time.
     674 mV but the split at sf, -40 C from 134.1 to 74.8 mV, and 12 um gave 693 mV at ff (sim
     access at b3c4d37 with the one change). At sf, -40 C the word line was up 0.144 ns instead of
     0.172 ns, and there most of the split reaches the data lines after the word line is down.
-    The 4 um inverter stays, and the half-selected swing stays on signoff/pending.
+    The 4 um inverter stays.
 
 49. The static write-margin bench first held the high bitline through the extracted periphery,
     which took 0.5 minutes a run folder against 0.1 minutes (signoff sim write_margin at 50b5478),
