@@ -18,7 +18,7 @@ from offset import ERRORS  # noqa: E402
 STANDARD_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 # ngspice's own mode, as in the configuration: in the HSPICE-compatible one the access deck at
 # sf, 125 C stopped at its first step (design notes, failure 54)
-SPICE_INIT = ["set num_threads=1"]
+SPICE_INIT = ["set num_threads=1", "set ng_nomodcheck"]
 
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 
