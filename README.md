@@ -75,13 +75,13 @@ the extracted netlist of the drawn periphery.
 | function: bits read wrong, every corner | at most 0 | 3 | ss, -40 C: row 16 read after row 15 with the address settled 0.50 ns ahead raised no word line | CI of 152cf20 | **not met**, pending |
 | offset_sigma, offset_sigma_stretch: SA offset sigma, 40 samples | at most 6 mV (stretch 4 mV) | 2.93 mV | sf (tt 2.91, ff 2.86, fs 2.93; ss not reached) | CI of 152cf20 | met at the four corners run |
 | split: split at the strobe, 125 C | at least 60 mV | 123.4 mV | ff, 1.62 V (fs 125.1, sf 143.2, ss 132.8, tt 137.2 mV at 1.62 V) | CI of 152cf20, 125 C points | met where run |
-| access: read access, every corner | at most 4.5 ns | 1.936 ns | ss, -40 C | CI of 152cf20 | met where run |
+| access: read access, every corner | at most 4.5 ns | 1.936 ns | ss, -40 C | CI of 152cf20 | no figure at tt, 125 C (the run did not start), pending |
 | access_tt: read access, typical | at most 2.5 ns | 1.253 ns | tt | sim access at 152cf20 | met |
-| write: clock edge to the cell flipping | at most 3 ns | 0.855 ns | ss, 125 C (0.844 ns at ss, -40 C) | CI of 152cf20 | met where run |
-| read_mismatch: bits read wrong under mismatch | at most 0 | 0 | ss and fs, 10 samples each (sf did not start then, design failure 54) | sim access at 4d65619, before the equalisers | met where run |
+| write: clock edge to the cell flipping | at most 3 ns | 0.855 ns | ss, 125 C (0.844 ns at ss, -40 C) | CI of 152cf20 | no figure at tt, 125 C (the run did not start), pending |
+| read_mismatch: bits read wrong under mismatch | at most 0 | 0 | sf samples that started (4 of 10 did not); ss and fs, 10 samples each, before the equalisers (sim access at 4d65619) | CI of 152cf20 | no figure for 4 sf samples, pending |
 | power: supply power at 50 MHz | at most 0.6 mW | 0.693 mW (16.51 pJ a read, 11.24 pJ a write) | tt | sim power at 6aeb461 | **not met**, pending |
-| half_select_swing (own): half-selected swing in a read | at most 700 mV | 669.2 mV | ff, -40 C, 1.98 V (707.5 mV before the equalisers and in the HSPICE-compatible mode, sim access at b3c4d37) | CI of 152cf20 | met where run |
-| overshoot (own): highest level above VDD of bitlines, data lines and SA nodes | -100 to 100 mV | 93.9 mV | ff, 125 C, 1.98 V | CI of 152cf20 | met where run |
+| half_select_swing (own): half-selected swing in a read | at most 700 mV | 669.2 mV | ff, -40 C, 1.98 V (707.5 mV before the equalisers and in the HSPICE-compatible mode, sim access at b3c4d37) | CI of 152cf20 | no figure at tt, 125 C (the run did not start), pending |
+| overshoot (own): highest level above VDD of bitlines, data lines and SA nodes | -100 to 100 mV | 93.9 mV | ff, 125 C, 1.98 V | CI of 152cf20 | no figure at tt, 125 C (the run did not start), pending |
 | dl_precharge_after_strobe (own): DPCHB on after SAE is down | at least 0 ns | -0.0017 ns | ff, 125 C, 1.98 V | CI of 152cf20 | **not met**, pending |
 | input_setup_tested, input_hold_tested (own): setup and hold the access bench gives at the pins | at most 0.5 ns | 0.5073 and 0.4814 ns | ss, -40 C; ff, -40 C | CI of 152cf20 | setup **not met**, pending |
 | input_setup_tested_function, input_hold_tested_function (own) | at most 0.5 ns | 0.5026 and 0.4793 ns | ss; ff | CI of 152cf20 | setup **not met**, pending |

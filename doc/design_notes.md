@@ -946,6 +946,19 @@ which also makes signoff start two runs at a time.
     bench and 0.5012 ns in the access bench at ss, 125 C, so the source timing still gives the
     late inputs a few ps more than 0.5 ns there; both rows are on signoff/pending too.
 
+56. Gear integration and ngspice's own mode did not cure failure 54, they moved it. In the
+    `.ci/run` of 152cf20 the access run at tt, 125 C, 1.8 V and four of the ten sf mismatch samples
+    stopped at their first step in the same way (time step too small at 0.1 ps in a latch pfet of
+    bit 7's amplifier), and so did the model's copy of the access deck at tt, 125 C (signoff sim
+    model at 7c1ac68), while sf, 125 C, 1.62 V now ran. The start from the .ic values is fragile
+    at the amplifier of the bit whose columns are real cells, and which runs fail changes with
+    anything in the deck or the simulator's settings. The cause is not found. Every row that has
+    no figure at such a run stands on signoff/pending with the figures of the runs that did start.
+    Candidates for the next attempt are a start that lets the amplifier's nodes settle through
+    their precharge devices before the first edge (the supplies of the macro ramped under the
+    cells' .ic values cannot be used, since the cells would lose their state) and an operating
+    point with the amplifier's nodes held by sources for the first picoseconds.
+
 ## Notes on the plan
 
 - The kit's combined models give the pfet_01v8 mismatch no geometry factor, so a 0.42/0.15 pfet
