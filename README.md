@@ -89,9 +89,13 @@ the extracted netlist of the drawn periphery.
 | offset_systematic (own): drawn block's offset, mismatch off | -0.5 to 0.5 mV | -0.39 mV | sf (-0.23 mV at tt) | sim offset of hacsa_periph at 37dc18f | met |
 | offset_sigma_drawn: offset sigma of the drawn block, 20 samples | at most 6 mV | 3.51 mV | tt and sf | signoff run of hacsa_periph at 66d7387 | met |
 
-The other rows (cell SNM and write margin under mismatch, the control bench's rules, the model's
-agreement and failure probability, the self-test controller and its flow, and the planted faults)
-were not reached by the run above and have no figure on this circuit here. Their figures on the
+The control bench's rows were met at all five corners (sim control at 7c1ac68: latch closed 0.206 ns
+after the pin at ss, precharge lead 0.108 ns and lag 0.179 ns at ff, DPCHB 0.131 ns after the switch
+at ff, no word-line or select fault), the read SNM was 306.5 mV or more at every point (sim snm at
+7c1ac68), the power bench started and gave 0.693 mW in ngspice's own mode (sim power at 7c1ac68), and
+the planted cell-ratio slip still fails the model's cell check (a 117.9 mV lobe). The other rows
+(write margin and SNM under mismatch, the self-test controller and its flow, the other planted
+faults) were not reached and have no figure on this circuit here. Their figures on the
 earlier circuit are in the CI of f847619. signoff/pending lists every row that is not met, and
 `make pending` prints it.
 
