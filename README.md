@@ -61,8 +61,9 @@ behavioural Verilog view.
 The circuit of commit 152cf20 has the compact periphery (10.12 by 59.92 um), the replica column
 that ends the read's word line, the amplifier's equalisers and its 16.8/0.4 um core, and the
 leaner control block. Its `.ci/run` was started in a clean clone on 2026-12-26, held to four
-cores with `taskset -c 0-3`, and was stopped at the end of the working session after its
-function and offset benches and 15 of the access bench's 51 runs. The figures below come from
+cores with `taskset -c 0-3`, and was stopped at the end of the working session after 72 minutes
+of wall time, with its function and offset benches done and 41 of the access bench's 51 runs
+finished (five of them stopped at their first step, design failure 56). The figures below come from
 that run where it got to, and otherwise from the `signoff sim` run named in the row ("sim BENCH
 at COMMIT", one bench at the corner and point given). No complete CI of this circuit exists yet,
 so no verdict is claimed for it. The last complete CI, of the earlier circuit (commit f847619),
@@ -155,10 +156,11 @@ counts any that lost its level (rows init_state_*).
 ## Run time
 
 The run time of the current circuit has not been measured. Its `.ci/run` (commit 152cf20, four
-cores) was stopped after about 40 minutes of wall time with its function and offset benches done
-and 15 of the 51 access runs, and the access deck now integrates with Gear, which took the access
-run at tt from 1,275 to 1,792 time points (design notes, failure 54), so the figures below, from
-the earlier circuit, no longer stand for it. signoff/pending carries the budget as ci_run_time.
+cores) was stopped after 72 minutes of wall time with its function and offset benches done and 41
+of the 51 access runs finished, and its CPU time was not recorded. The access deck now integrates
+with Gear, which took the access run at tt from 1,275 to 1,792 time points (design notes, failure
+54), so the figures below, from the earlier circuit, no longer stand for it, and the 180
+CPU-minute budget is very likely exceeded. signoff/pending carries the budget as ci_run_time.
 
 Measured in the `.ci/run` of commit f847619 in a clean clone on 2026-12-26, with an empty HOME,
 held to two cores with `taskset -c 0,1` (this machine has 8; the project's machines have 2, and

@@ -230,8 +230,8 @@ and the half-selected data against the read):
 
 The replica took the half-selected swing at ff, -40 C from 921 to 707.5 mV on the same bench.
 With the amplifier's equalisers, Gear integration and ngspice's own mode (failure 54) the same
-point gave 669.2 mV, and no other point of that run came above 584 mV (.ci/run of 152cf20, which
-did not reach fs, -40 C and tt, 125 C). Its discrimination is narrow: its word line's lead and its trip are gate delays
+point gave 669.2 mV, and no other point of that run came above 584 mV (.ci/run of 152cf20, where
+the run at tt, 125 C did not start, failure 56). Its discrimination is narrow: its word line's lead and its trip are gate delays
 that scale like the fixed path, so it gains on the fixed cut only through the cells' strength.
 The split at sf, -40 C falls steeply with the window (134.1 mV with a 0.172 ns word line, 74.8 mV
 with 0.144 ns), because there the switch's pfet turns on late and most of the split reaches the
