@@ -28,8 +28,7 @@ CELL_IN_LITE = "xcell"
 LATCH_STATE = ("stored", "stored_b")
 SENSE_STATE = ("xsense_stored", "xsense_stored_b")
 # The data lines, the sense amplifier's precharged nodes and the SR latch inputs are set as well,
-# so the transient starts from their low-phase levels. With the data lines at 0 V the access run
-# at sf, 125 C, 1.62 V stopped at its first step (time step too small in a latch pfet of bit 7).
+# so the transient starts from their low-phase levels.
 SENSE_HIGH = ("dl", "dlb", "xsense_sense_dl", "xsense_sense_dlb", "xsense_x_dl", "xsense_x_dlb", "xsense_tail",
               "xsense_set_b", "xsense_reset_b")
 SENSE_LOW = ("xsense_set", "xsense_reset")
