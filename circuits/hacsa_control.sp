@@ -100,7 +100,7 @@ xn_cut cut cut_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6
 xp_wlon wlon_p cut vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ back up in the low phase, not timed
 xp_wlon_tracking wlon tracking_trip wlon_p vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as its stack partner
 xn_wlon wlon cut vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 33 driver NANDs and 22 fF of wire, about 330 fF, down in 45 ps
-xn_wlon_tracking wlon tracking_trip vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ the replica's cut, most of the wlon driver's strength
+xn_wlon_tracking wlon tracking_trip vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ the replica's cut; 24 um left 708 mV of half-selected swing at ff, -40 C, 36 um 664 mV
 
 * replica column, raised in reads only
 * tracking_wl = NOR(not clk, ce_latched_b, we_latched) rises with clki, well ahead of the word line,
@@ -115,12 +115,12 @@ xn_tracking_read tracking_wl we_latched vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=
 xn_tracking_clock tracking_wl tracking_clock_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ end of the read at the falling clock, not timed
 xtracking_column tracking_wl tracking_bl pchb vdd vss hacsa_replica_column
 * trip = not tracking_bl, through three inverters: a small one on the bitline, skewed to trip
-* early, then two that drive the 36 um of wlon gates.
+* early, then two that drive the 48 um of wlon gates.
 xp_tracking_sense tracking_sense tracking_bl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ten times the nfet, so it trips as soon as the pfet turns on, 6 fF on the bitline
 xn_tracking_sense tracking_sense tracking_bl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the output low while the bitline is precharged
 xp_tracking_trip_b tracking_trip_b tracking_sense vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ end of the read, not timed
-xn_tracking_trip_b tracking_trip_b tracking_sense vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ the 19 um trip inverter, 25 fF in 50 ps
-xp_tracking_trip tracking_trip tracking_trip_b vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 36 um of wlon gates, 50 fF in 60 ps
+xn_tracking_trip_b tracking_trip_b tracking_sense vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ the 28 um trip inverter and wire, about 35 fF
+xp_tracking_trip tracking_trip tracking_trip_b vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 48 um of wlon gates and wire, about 65 fF
 xn_tracking_trip tracking_trip tracking_trip_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ end of the read, not timed
 
 * The switch keeps the fixed cut. An eighth-scale copy of the wlon driver, loaded like wlon, gives
@@ -206,7 +206,7 @@ xc_replica_csb5 vdd replica_csb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.
 xp_dpchb_cs dpchb_cs_p replica_cs vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked pair into one NAND input, 6 fF
 xp_dpchb_sae replica_cs_b sae dpchb_cs_p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sae is the late input in reads, so it sits at the output
 xn_dpchb_cs replica_cs_b replica_cs vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ precharge off, not timed
-xn_dpchb_sae replica_cs_b sae vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small load on SAE
+xn_dpchb_sae replica_cs_b sae vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ against the 2-stack pfets the NOR rises only once SAE is well down
 xp_dpchb_clock dpchb clk1b_precharge vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ precharge off, 70 fF in 0.21 ns, before the switch closes
 xp_dpchb_replica dpchb replica_cs_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ only holds dpchb high after CLK1 falls
 xp_dpchb_replica_b dpchb replica_csb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ only holds dpchb high after CLK1 falls

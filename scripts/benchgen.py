@@ -17,9 +17,10 @@ MAX_STEP_PS = 400
 # Input timing at the sources, taken at the 50% points of their 100 ps edges. The kit buffers
 # in front of the pins delay CLK and the other inputs by different amounts, so these were set from
 # the pin timing that the benches measure (setup_ns and hold_ns, CLK pin 50% to input pin 50%):
-# each input moves at most 0.5 ns after the CLK pin's edge and settles at most 0.5 ns before it.
+# each input moves at most 0.5 ns after the CLK pin's edge and settles at most 0.5 ns before it
+# (latest setup 0.5073 ns at ss, -40 C with 0.40 ns here, .ci/run of 152cf20).
 HOLD_SOURCE_NS = 0.51
-SETUP_SOURCE_NS = 0.40
+SETUP_SOURCE_NS = 0.39
 
 # instance and node names inside the blocks, for .ic and probes. The periphery of a bit is
 # simulated from its extracted netlist, which is flat: the sense amplifier's node x/n is x_n there.
@@ -237,6 +238,12 @@ class Bench:
         out.append("* supplies: the macro's own, and the bench's buffers and loads")
         out.append("vmacro vdd_macro 0 {vdd}")
         out.append("vbench vdd_bench 0 {vdd}")
+        out.append("")
+        out.append("* Under uic every node without an .ic value starts at 0 V, the internal body nodes of the kit's")
+        out.append("* pfets too (its models have rbodymod=1), which charge to VDD through the body resistors in")
+        out.append("* well under a picosecond. Two breakpoints 1 fs apart hold ngspice's first steps to 0.1 fs, so")
+        out.append("* that charge is followed rather than jumped (design notes, failure 57).")
+        out.append("vstart start_breaks 0 pwl(0 0 1f 0 2f 0)")
         out.append("")
         out.append("* inputs through kit buffers, 100 ps source edges")
         out.append(f"vclk clk_source 0 {self._clock()}")

@@ -231,7 +231,8 @@ and the half-selected data against the read):
 The replica took the half-selected swing at ff, -40 C from 921 to 707.5 mV on the same bench.
 With the amplifier's equalisers, Gear integration and ngspice's own mode (failure 54) the same
 point gave 669.2 mV, and no other point of that run came above 584 mV (.ci/run of 152cf20, where
-the run at tt, 125 C did not start, failure 56). Its discrimination is narrow: its word line's lead and its trip are gate delays
+the run at tt, 125 C did not start, failure 56). Back in the HSPICE-compatible mode it was 708.2
+mV, and the replica's cut path is now 1.5 times wider (failure 59). Its discrimination is narrow: its word line's lead and its trip are gate delays
 that scale like the fixed path, so it gains on the fixed cut only through the cells' strength.
 The split at sf, -40 C falls steeply with the window (134.1 mV with a 0.172 ns word line, 74.8 mV
 with 0.144 ns), because there the switch's pfet turns on late and most of the split reaches the
@@ -958,6 +959,56 @@ which also makes signoff start two runs at a time.
     their precharge devices before the first edge (the supplies of the macro ramped under the
     cells' .ic values cannot be used, since the cells would lose their state) and an operating
     point with the amplifier's nodes held by sources for the first picoseconds.
+
+57. The cause of failures 54 and 56 is the start of the kit's pfets under `uic`. The kit's models
+    have rbodymod=1, so every transistor has internal body nodes, which .ic cannot reach; they
+    start at 0 V with every other node that has no .ic value, and a pfet whose source and well sit
+    at VDD then starts with its junctions forward-biased by VDD. They charge through the body
+    resistors in well under a picosecond, and ngspice's first step of 0.1 ps jumped that charge:
+    the second step then cut its time step down to 5e-22 s and stopped, in whichever amplifier
+    pfet the Newton iteration happened to fail on first. Copies of the access deck that stop after
+    50 ps showed it (signoff sim access with the one change, trapezoidal integration,
+    HSPICE-compatible mode): without a change the run at tt, 125 C, 1.8 V and all eleven runs at
+    sf, 125 C, 1.62 V (nominal and ten samples) stopped at 1.004e-13 s, and the other four tt
+    points started; with a PWL source whose breakpoints at 1 fs and 2 fs hold ngspice's first
+    steps to 0.1 fs, all sixteen runs started. More Newton iterations a step (itl4 = 100) did not help. Every
+    macro bench now carries that source. Ngspice's own mode, which had moved the failure, also
+    took about four minutes of CPU to read the macro against 12 s in the HSPICE-compatible mode
+    (one access deck, rusage, this machine), about 3.4 CPU-hours over the macro runs of CI, so the
+    configuration and the model's block runs are back in the HSPICE-compatible mode, and the
+    access deck is back on the trapezoidal rule.
+
+58. A read of row 16 right after row 15 with the address settled 0.5 ns ahead (failure 55) was
+    timed on a six-cycle copy of the function bench at ss, -40 C, 1.62 V: the address pins settled
+    26.77 ns, the latch outputs 27.17 to 27.21 ns (0.40 to 0.44 ns through the transparent latch),
+    the 3-8 predecoder line 27.53 ns, the same instant as the 2-4 line that WLEN gates, so the word
+    line came up 60 ps late and reached 0.60 V before WLON fell 27.78 ns; a read of row 15 with a
+    settled address had its word line at 50% 47 ps before WLON fell. Two changes to the read
+    window were tried first, on the access bench at ff, -40 C, 1.98 V, ss, -40 C, 1.62 V and fs,
+    125 C, 1.62 V. A replica word line raised through a quarter-scale copy of the row path from
+    WLEN (so it rises with the real one) tripped after the fixed cut at all three points, and the
+    half-selected swing at ff, -40 C was 1095 mV with two replica cells and 1105 mV with three. The
+    replica launched as before but its trip held until such a copy of the row path is up gave 995
+    mV at ff, -40 C and 959 mV at sf, -40 C. At ff, -40 C the bitlines swing 1 V in the 0.15 ns
+    of the fixed window, so the replica has to lead the word line to end it in time; the window
+    stays as it was, and the address path was made faster instead: the 3-8 predecoder's stacks
+    went from 1.5 to 3 um (pfets 1.26 to 2 um), and the latch's input stacks and output buffers
+    doubled. On the same six-cycle copy the latch output then settled 0.34 ns after the pin, the
+    3-8 line 0.13 ns before the 2-4 line, and the late read's word line reached 1.643 V against
+    1.652 V for a read with a settled address. The latches close 0.225 ns after the CLK pin at ss,
+    -40 C, 1.62 V (0.206 ns before; sim control, limit 0.3 ns).
+
+59. Back in the HSPICE-compatible mode with the trapezoidal rule and the start of failure 57, the
+    circuit of 152cf20 left 708.2 mV of half-selected swing at ff, -40 C, 1.98 V (669.2 mV had come
+    from Gear integration in ngspice's own mode), and 728.4 mV with the faster address path of
+    failure 58, against the row's 700 mV. At ff, -40 C the bitlines fall about 6.7 mV a picosecond,
+    so the replica's cut path was widened: the trip inverter, its driver and the WLON nfet at 1.25
+    times gave 689.5 mV, at 1.5 times 664.4 mV, with the split at sf, -40 C, 1.62 V at 119.3 and
+    117.2 mV (131.4 mV at 1 times) and at ss, -40 C 151.2 and 154.3 mV (sim access at each point,
+    one change each on the circuit of failure 58). The 1.5 times path is in the macro. In the same
+    runs DPCHB came 12.9 ps after SAE was down at ff, 125 C, 1.98 V (1.7 ps before it in the CI of
+    152cf20), because the NOR that waits for SAE now has a 1.5 um nfet on SAE instead of 0.5 um,
+    so it rises only once SAE is well down.
 
 ## Notes on the plan
 
