@@ -1010,6 +1010,17 @@ which also makes signoff start two runs at a time.
     152cf20), because the NOR that waits for SAE now has a 1.5 um nfet on SAE instead of 0.5 um,
     so it rises only once SAE is well down.
 
+60. At ff, 1.98 V the data lines are still 2 to 3.4 mV apart 50 ps before the clock's edge (sim
+    access at 3961dea: 3.39 mV at 125 C, 2.10 mV at -40 C; 6.90 mV at -40 C with the slower latches
+    of 152cf20 in the HSPICE-compatible mode; 0.5 mV or less at fs, sf and ss), against the 1 mV of
+    precharge_equal. A copy of the run that writes DL and DLB out (with either integration method)
+    shows a dip of 13 mV on DL about 0.1 ns before the measure, as WEN dips by 53 mV: the data
+    input, which the benches now settle 0.45 ns before the CLK pin, switches the transparent data
+    latch, whose outputs couple through the write driver's gates onto DL, and the data-line
+    precharge restores the last millivolts slowly. The row stands on signoff/pending. A fix has to
+    change the drawn periphery (the write driver's stack order, so that the devices on WEN sit next
+    to DL, or a stronger data-line precharge) and has not been made.
+
 ## Notes on the plan
 
 - The kit's combined models give the pfet_01v8 mismatch no geometry factor, so a 0.42/0.15 pfet
