@@ -1010,10 +1010,10 @@ which also makes signoff start two runs at a time.
     152cf20), because the NOR that waits for SAE now has a 1.5 um nfet on SAE instead of 0.5 um,
     so it rises only once SAE is well down.
 
-60. At ff, 1.98 V the data lines are still 2 to 3.4 mV apart 50 ps before the clock's edge (sim
-    access at 3961dea: 3.39 mV at 125 C, 2.10 mV at -40 C; 6.90 mV at -40 C with the slower latches
-    of 152cf20 in the HSPICE-compatible mode; 0.5 mV or less at fs, sf and ss), against the 1 mV of
-    precharge_equal. A copy of the run that writes DL and DLB out (with either integration method)
+60. At tt and ff the data lines are still 2 to 3.8 mV apart 50 ps before the clock's edge (sim
+    access at 3961dea and c9d69c4: 3.79 mV at tt, -40 C, 3.55 mV at tt, 125 C, 3.39 mV at ff, 125 C,
+    1.98 V, 2.10 mV at ff, -40 C; 6.90 mV at ff, -40 C with the slower latches of 152cf20 in the
+    HSPICE-compatible mode; 0.5 mV or less at fs, sf and ss), against the 1 mV of precharge_equal. A copy of the run that writes DL and DLB out (with either integration method)
     shows a dip of 13 mV on DL about 0.1 ns before the measure, as WEN dips by 53 mV: the data
     input, which the benches now settle 0.45 ns before the CLK pin, switches the transparent data
     latch, whose outputs couple through the write driver's gates onto DL, and the data-line
