@@ -434,7 +434,8 @@ def timing_deck(header, netlist, vdd):
     selects = "cs0 cs1 cs2 cs3 cs0b cs1b cs2b cs3b"
     for b in range(macro.BITS):
         bitlines = " ".join(["vdd low_bitline"] + ["vdd vdd"] * (macro.COLUMNS - 1))
-        out.append(f"xperiph{b} {bitlines} {selects} pchb dpchb wen di{b} dib{b} sae q{b} vdd 0 hacsa_periph")
+        out.append(f"xdata_gate{b} di{b} dib{b} wen dw{b} dwb{b} vdd 0 hacsa_data_gate")
+        out.append(f"xperiph{b} {bitlines} {selects} pchb dpchb wen dw{b} dwb{b} sae q{b} vdd 0 hacsa_periph")
         out.append(f"cwire_q{b} q{b} 0 10f")
         ics += [(f"xperiph{b}.xsense_stored", 0), (f"xperiph{b}.xsense_stored_b", 1)]
 

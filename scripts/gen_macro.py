@@ -102,10 +102,11 @@ def lines():
     for c in range(COLUMNS):
         add(f"xcolumn{FAR_BIT}_{c} bl{FAR_BIT}_{c} blb{FAR_BIT}_{c} {far_lines} vdd vss hacsa_column")
     add("")
-    add("* periphery, one for each bit")
+    add("* periphery, one for each bit, its write data gated by WEN")
     for b in range(BITS):
         bitlines = " ".join(f"bl{b}_{c} blb{b}_{c}" for c in range(COLUMNS))
-        add(f"xperiph{b} {bitlines} {selects} {selects_b} pchb dpchb wen di{b} dib{b} sae q{b} vdd vss hacsa_periph")
+        add(f"xdata_gate{b} di{b} dib{b} wen dw{b} dwb{b} vdd vss hacsa_data_gate")
+        add(f"xperiph{b} {bitlines} {selects} {selects_b} pchb dpchb wen dw{b} dwb{b} sae q{b} vdd vss hacsa_periph")
     add(".ends hacsa_macro")
     return out
 

@@ -1017,9 +1017,13 @@ which also makes signoff start two runs at a time.
     shows a dip of 13 mV on DL about 0.1 ns before the measure, as WEN dips by 53 mV: the data
     input, which the benches now settle 0.45 ns before the CLK pin, switches the transparent data
     latch, whose outputs couple through the write driver's gates onto DL, and the data-line
-    precharge restores the last millivolts slowly. The row stands on signoff/pending. A fix has to
-    change the drawn periphery (the write driver's stack order, so that the devices on WEN sit next
-    to DL, or a stronger data-line precharge) and has not been made.
+    precharge restores the last millivolts slowly; with the data inputs held, DL and DLB were equal
+    to 0.1 mV at the same instant. The driver's enable devices already sit next to DL, so the kick
+    comes through its data-side stack nodes and their gates. Each bit's data now passes a gate,
+    circuits/hacsa_data_gate.sp (d = di and WEN, db = dib and WEN), so the driver's inputs stay low
+    outside a write and move only while WEN is high: DL and DLB were 0.026 mV apart at tt, -40 C and
+    0.03 mV at ff, 125 C, 1.98 V, and the write took 0.543 ns at ff, 125 C against 0.474 ns (sim
+    access at each point, on 6806108 with the gate).
 
 ## Notes on the plan
 
