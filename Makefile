@@ -72,6 +72,15 @@ CROSSINGS_FLAGS ?=
 crossings: layout
 	SIGNOFF=$(SIGNOFF) $(PYTHON) scripts/crossings.py $(CROSSINGS_FLAGS)
 
+# mismatch weights of the read window's timing path, at ss, -40 C, 1.62 V, outside CI
+.PHONY: window-sensitivity
+
+# signoff sim exits 1 when a row is missed, which still leaves a whole run to rerun
+window-sensitivity: layout
+	$(SIGNOFF) sim signoff/hacsa.toml access --corner ss --at temp=-40 --at vdd=1.62 --samples 0 --out build/window_run -j 1; \
+		status=$$?; [ $$status -le 1 ] || exit $$status
+	$(PYTHON) scripts/window_sensitivity.py build/window_run/spec/access/ss_temp_-40.0_vdd_1.62 build/window_sensitivity -j 2
+
 # supply power split by block, typical, outside CI
 .PHONY: power-split
 

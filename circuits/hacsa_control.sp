@@ -83,7 +83,7 @@ xn_read_we read_n2 we_latched_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.
 xp_read_clki read_b clki vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ ends SAE at the falling clock
 xp_read_ce read_b ce_latched vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as the clki pfet
 xp_read_we read_b we_latched_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as the clki pfet
-xp_read read read_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the strobe NAND and the first chain stage, 14 fF
+xp_read read read_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the strobe NAND and the first chain stage, 14 fF; 2/0.15 carried the largest mismatch weight of the window
 xn_read read read_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ends SAE, so as strong as the pfet
 
 * Strobe setting: one line a stage. The read cut is taken from the chain's input, and the two

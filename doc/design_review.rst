@@ -327,7 +327,11 @@ flow, and are not covered yet.
      - medium
      - Source timing set from the pins: the benches measure each input's 50% crossing against
        the CLK pin's and print the longest setup and hold they give. The access bench's reads
-       settle at the setup limit.
+       settle at the setup limit. At that limit a read of row 16 right after row 15 at ss, -40 C
+       raised its word line late, because the 3-8 predecoder line settled with the 2-4 line, and
+       a data input kicked the data lines just before a read. The address latches and the 3-8
+       predecoder were made faster and each bit's write data is gated by WEN (design notes,
+       failures 58 and 60).
      - own rows input_setup_tested and input_hold_tested on the access and function benches, at
        most 0.5 ns at every corner; tests/test_pin_timing.py.
    * - X11

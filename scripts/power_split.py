@@ -13,7 +13,7 @@ SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10
 
 # instances of the macro, by name prefix
 MACRO = [("xcontrol", "control"), ("xrow", "row decoder"), ("xcolumn_decoder", "column decoder"),
-         ("xlatch_", "input latches"), ("xperiph", "periphery"), ("xcolumn", "array"), ("xwl_load", "array")]
+         ("xlatch_", "input latches"), ("xdata_gate", "write data gates"), ("xperiph", "periphery"), ("xcolumn", "array"), ("xwl_load", "array")]
 # instances of one bit's periphery
 PERIPH = [("xprecharge_dl", "data-line precharge"), ("xprecharge", "bitline precharges"),
           ("xsense", "sense amplifier, SR latch and Q"), ("xwrite", "write driver"), ("xcolmux", "column switch")]

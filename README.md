@@ -110,6 +110,7 @@ earlier circuit are in the CI of f847619. signoff/pending lists every row that i
     make layout-png   # doc/hacsa_periph_layout.png
     make crossings    # each block's shortest bench at the corner crossings, outside CI
     make power-split  # supply power split by block at typical, outside CI
+    make window-sensitivity  # mismatch weights of the read window's devices at ss, -40 C, outside CI
     make model-check  # the read-path model's cell figures at sf, 125 C, 1.62 V against their bounds
     make bist         # the self-test controller's Icarus bench and reset test
     make flow         # the self-test controller through the stock OpenROAD flow, with its slacks

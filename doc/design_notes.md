@@ -337,13 +337,17 @@ with the drawn periphery (sim control at afdfda7).
 The macro benches drive every input through a kit buffer (CLK through a clkbuf_4), and the two
 kinds of buffer delay their edges differently. The sources are therefore timed from the pins: an
 input that moves after an edge crosses 50% at its source 0.51 ns after the CLK source's 50% point,
-and a late input 0.40 ns before it. The benches measure each input's 50% crossing at the pin
+and a late input 0.39 ns before it. The benches measure each input's 50% crossing at the pin
 against the CLK pin's and print the longest setup and hold they give (setup_ns, hold_ns), and own
 rows hold both to at most the datasheet's 0.5 ns. With the earlier source timing the inputs had
 settled 0.65 to 0.72 ns ahead, because the clock buffer's delay was left out. Now the access bench gives 0.485 and
 0.491 ns at ss, -40 C, 0.447 and 0.493 ns at ff, -40 C and 0.471 and 0.459 ns at fs, 125 C (setup
 and hold, sim access at 50b5478). Every read of the access bench has its address, CE and WE
-settle at the setup limit, and every other cycle of the function bench does.
+settle at the setup limit, and every other cycle of the function bench does. With 0.40 ns the
+latest input settled 0.5073 ns ahead at ss, -40 C (.ci/run of 152cf20), since the clock buffer is
+slowest there against the input buffers, so the late inputs now start 10 ps later: 0.481 ns at
+ss, -40 C with the faster address latches (sim access at ed153a7), and 0.4825 ns in the function
+bench at ss (sim function at 3961dea).
 
 ## Drawn periphery
 
@@ -564,6 +568,28 @@ The equalisers' 10 uW is their gates on SAE (four 1 um pfets a bit) and the 3 fF
 diffusion they add to each inner node. The core's 7 uW is the input pair's longer gates, which the
 kickback charges from the data lines on every read, and 5% more diffusion on the x and sense nodes.
 
+`make power-split` on the circuit of ed153a7 (the faster address path, the wider replica cut path
+and the write data gates; sim power at ed153a7, 0.716 mW, split with scripts/power_split.py):
+
+| Block | uW | Block | uW |
+|---|---|---|---|
+| eight drawn peripheries (amplifiers, output paths, bitline and data-line precharges, switches, write drivers) | 353.7 | clock buffers | 18.0 |
+| read cut and WLON | 41.7 | replica column and its trip | 17.8 |
+| column decoder | 34.9 | input latches | 17.4 |
+| SAE | 31.3 | CSEN | 17.1 |
+| PCHB | 30.6 | DPCHB | 15.7 |
+| row decoder | 27.7 | write data gates | 13.8 |
+| LCLK | 27.3 | strobe chain | 10.7 |
+| WLEN | 20.8 | word-line replica | 8.1 |
+| WEN | 18.8 | column-select replica | 6.1 |
+| CE and WE latches | 3.7 | array | 1.1 |
+
+In the review's groups: the peripheries 353.7 uW (the drawn block is extracted flat, so its
+amplifiers, bitline precharges and data lines cannot be split apart by supply), SAE 31.3 uW, the
+write data gates 13.8 uW, and the control with its decoders, clocks, replicas and latches 316.4
+uW (317 uW on 1e6a78f). Against 0.693 mW at 66d7387 the faster address latches and 3-8
+predecoder added about 12 uW and the data gates about 11 uW (sim power at 3961dea and ed153a7).
+
 ## Read-path model
 
 model/read_path.py predicts the split at the strobe and the read failure per bit at one corner, from
@@ -628,27 +654,27 @@ extraction at nominal RC at each corner, not with max and min RC.
 `make crossings` runs each block's shortest bench once at the crossings that the specification's
 ranges allow, and the function pattern at 50 MHz at ff and ss, 125 C. It is not part of CI.
 
-The run below is `make crossings CROSSINGS_FLAGS="-j 6"` on commit 8d10591 (the circuits and
-benches of the CI of 0107bbc, with the 16 um core and the packed periphery), without mismatch
-samples. Its full table is written to build/crossings.md.
+The run below is `make crossings CROSSINGS_FLAGS="-j 4"` on the circuit of ed153a7 (the compact
+periphery, the replica column, the faster address path and the write data gates; run at c819093,
+whose circuits are those of ed153a7), without mismatch samples. Its full table is written to
+build/crossings.md.
 
 | Crossing | Corner, temperature, supply | Split | Access | Write | Half-selected swing | SA decision, 5 mV | Control rows |
 |---|---|---|---|---|---|---|---|
-| slow, cold, low supply | ss, -40 C, 1.62 V | 158.9 mV | 2.074 ns | 0.863 ns | 543.5 mV | 0.537 ns | all met |
-| fast, hot, low supply | ff, 125 C, 1.62 V | 159.3 mV | 1.432 ns | 0.648 ns | 490.7 mV | 0.396 ns | all met |
-| fast, hot, high supply | ff, 125 C, 1.98 V | 207.3 mV | 1.072 ns | 0.488 ns | 641.2 mV | 0.283 ns | all met |
-| fast with res and cap high | ff, -40 C, 1.98 V | 272.3 mV | 0.976 ns | 0.406 ns | 891.2 mV, missed | 0.225 ns | all met |
-| slow with res and cap low | ss, -40 C, 1.62 V | 158.9 mV | 2.074 ns | 0.863 ns | 543.5 mV | 0.537 ns | all met |
+| slow, cold, low supply | ss, -40 C, 1.62 V | 156.7 mV | 1.957 ns | 0.992 ns | 551.4 mV | 0.766 ns | all met |
+| fast, hot, low supply | ff, 125 C, 1.62 V | 110.4 mV | 1.353 ns | 0.737 ns | 336.8 mV | 0.529 ns | all met |
+| fast, hot, high supply | ff, 125 C, 1.98 V | 153.3 mV | 1.001 ns | 0.543 ns | 492.9 mV | 0.355 ns | all met |
+| fast with res and cap high | ff, -40 C, 1.98 V | 209.0 mV | 0.896 ns | 0.471 ns | 664.2 mV | 0.286 ns | all met |
+| slow with res and cap low | ss, -40 C, 1.62 V | 156.7 mV | 1.957 ns | 0.992 ns | 551.4 mV | 0.766 ns | all met |
 
-The read SNM was 336 mV or more at every crossing, the write margin 610 mV or more, and no state
-check counted an error. The function pattern at 50 MHz (10 ns high and low) read every bit right
-and broke no word-line or select rule at ff, 125 C, 1.98 V and at ss, 125 C, 1.62 V, so the long
-phases with floating bitlines and data lines after the strobe hold at both. The only miss is the
-half-selected swing at ff, -40 C, which is on signoff/pending. The two passives crossings gave
-the figures of their plain corners exactly, as explained in the notes on the plan. The 50 MHz
-runs took 12 and 11 minutes of CPU, the access runs 2 to 3 minutes each. The same crossings on
-the 24 um core (commit 59625df, `-j 1`) had also met everything but the half-selected swing at
-ff, -40 C (882.7 mV), with the decision at ss, -40 C at 0.762 ns.
+Every row of the run was met. The read SNM was 336 mV or more at every crossing, the write margin
+599 mV or more, and no state check counted an error. The function pattern at 50 MHz (10 ns high
+and low) read every bit right and broke no word-line or select rule at ff, 125 C, 1.98 V and at
+ss, 125 C, 1.62 V, so the long phases with floating bitlines and data lines after the strobe hold
+at both. The two passives crossings gave the figures of their plain corners exactly, as explained
+in the notes on the plan. The 50 MHz runs took 11 to 12 minutes of CPU each, the access runs 1.8
+to 2.5 minutes. The lowest split, 110.4 mV at ff, 125 C, 1.62 V, is one of the split row's
+points, above the 100 mV that the read window is held to.
 
 ## Stability and start-up
 
