@@ -20,6 +20,10 @@ DROP_V = 0.05
 RELEASE_NS = 0.2
 FIRE_NS = 1.2
 STOP_NS = 2.8
+# The strict trials at the search limits also check that Q followed the decision. With SAE loaded
+# by the other seven amplifiers (340 fF), Q of a 5 mV decision settles about 1.5 ns after the fire
+# edge at ss, -40 C, 1.62 V, after STOP_NS, so those trials run on to STRICT_STOP_NS.
+STRICT_STOP_NS = 3.6
 STEP_NS = 0.01
 # Largest time step. With 10 ps (the default for a 10 ps print step) a trial took 0.42 s of CPU
 # for 303 points; with 25 ps the tt sample 1 search took 4.1 s of CPU against 7.0 s, with the same
@@ -334,20 +338,20 @@ class Bench:
     def trim_for(self, input_mv):
         return (input_mv - self.shift) / self.gain
 
-    def run(self, trim_mv):
+    def run(self, trim_mv, stop_ns=STOP_NS):
         simulator = self.simulator
         simulator.command("destroy all")
         simulator.command(f"alter vdrop_bl dc = {DROP_V - trim_mv / 2000:.9g}")
         simulator.command(f"alter vdrop_blb dc = {DROP_V + trim_mv / 2000:.9g}")
-        simulator.command(f"tran {STEP_NS}n {STOP_NS}n 0 {MAX_STEP_NS}n")
+        simulator.command(f"tran {STEP_NS}n {stop_ns}n 0 {MAX_STEP_NS}n")
         waves = {"time": simulator.vector("time")}
         waves |= {name: simulator.vector(probe) for name, probe in self.probes.items()}
-        if waves["time"][-1] < STOP_NS * 1e-9 * (1 - 1e-6):
+        if waves["time"][-1] < stop_ns * 1e-9 * (1 - 1e-6):
             raise SimulationError(f"the transient stopped at {waves['time'][-1] * 1e9:.3f} ns")
         return waves
 
     def decide_at(self, input_mv, strict, vdd):
-        waves = self.run(self.trim_for(input_mv))
+        waves = self.run(self.trim_for(input_mv), STRICT_STOP_NS if strict else STOP_NS)
         lead = switch_lead(waves, vdd)
         if abs(lead - SWITCH_LEAD_NS) > LEAD_TOLERANCE_NS:
             raise SimulationError(f"the column switch opened {lead:.4f} ns before sae, not {SWITCH_LEAD_NS:g} ns")

@@ -4,7 +4,7 @@
 * clocked input inverter, on while lclk is low
 xp_in_d in_p d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked pair, 1.5x the nfets for the weaker pfet
 xp_in_clk stored_b lclk in_p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as its stack partner
-xn_in_clk stored_b lclkb in_n vss sky130_fd_pr__nfet_01v8 w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ doubled with the output buffers, so an address settles on the predecoders 0.5 ns after the pin at ss, -40 C
+xn_in_clk stored_b lclkb in_n vss sky130_fd_pr__nfet_01v8 w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ doubled with the output buffers: the output settles 0.34 ns after the pin at ss, -40 C
 xn_in_d in_n d vss vss sky130_fd_pr__nfet_01v8 w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ same as its stack partner
 
 * storage inverter

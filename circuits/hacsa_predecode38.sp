@@ -2,9 +2,9 @@
 .subckt hacsa_predecode38 a0 a0b a1 a1b a2 a2b q0b q1b q2b q3b q4b q5b q6b q7b vdd vss
 
 * line 0
-xn_a2b_0 q0b a2b n0a vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ settles a 42 fF line in about 0.12 ns at tt
-xn_a1b_0 n0a a1b n0b vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ settles a 42 fF line in about 0.12 ns at tt
-xn_a0b_0 n0b a0b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ settles a 42 fF line in about 0.12 ns at tt
+xn_a2b_0 q0b a2b n0a vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ settles a 42 fF line in about 0.26 ns at ss, -40 C
+xn_a1b_0 n0a a1b n0b vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ settles a 42 fF line in about 0.26 ns at ss, -40 C
+xn_a0b_0 n0b a0b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ settles a 42 fF line in about 0.26 ns at ss, -40 C
 xp_a2b_0 q0b a2b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ deselects the line about as fast as the stack selects it, before the 2-4 line falls
 xp_a1b_0 q0b a1b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ deselects the line about as fast as the stack selects it, before the 2-4 line falls
 xp_a0b_0 q0b a0b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ deselects the line about as fast as the stack selects it, before the 2-4 line falls

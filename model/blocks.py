@@ -16,9 +16,9 @@ import gen_macro as macro  # noqa: E402
 from offset import ERRORS  # noqa: E402
 
 STANDARD_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-# the HSPICE-compatible mode that signoff's runs use; ngspice's own mode took about four minutes
-# to read the macro (design notes, failure 57)
-SPICE_INIT = ["set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa"]
+# the HSPICE-compatible mode of the configuration's runs; ngspice's own mode took about four
+# minutes to read the macro (design notes, failure 57)
+SPICE_INIT = ["set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hs"]
 
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 

@@ -9,7 +9,7 @@ import subprocess
 import sys
 
 WINDOW = "from=43n to=243n"   # the power bench's ten measured cycles
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hs\n"
 
 # instances of the macro, by name prefix
 MACRO = [("xcontrol", "control"), ("xrow", "row decoder"), ("xcolumn_decoder", "column decoder"),

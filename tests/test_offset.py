@@ -23,9 +23,9 @@ def ramp(time, start_ns, stop_ns, first, last):
     return first + share * (last - first)
 
 
-def amplifier(winner="sense_dl", part_ns=1.3, dip=0.85, points=3001):
+def amplifier(winner="sense_dl", part_ns=1.3, dip=0.85, points=4001):
     """Both outputs fall together to dip, then the winner goes to ground and the loser back to VDD."""
-    time = numpy.linspace(0, 3e-9, points)
+    time = numpy.linspace(0, 4e-9, points)
     together = ramp(time, FIRE_NS, FIRE_NS + 0.15, VDD, dip)
     before = time * 1e9 < part_ns
     low = numpy.where(before, together, ramp(time, part_ns, part_ns + 0.2, dip, 0))

@@ -136,7 +136,9 @@ Hacsa has no linear feedback amplifier and no self-biased block, so there is no 
 stability has to be shown and no start-up circuit. The sense amplifier is a clocked regenerative
 latch whose nodes and tail are reset to VDD while SAE is low. The cells, the input latches and the
 SR latches are bistable: every bench starts them from .ic values, and a check 100 ps into each run
-counts any that lost its level (rows init_state_*).
+counts any that lost its level (rows init_state_*). The macro benches hold ngspice's first steps
+to 0.1 fs with two breakpoints 1 fs apart, because the kit's pfets start with internal body nodes
+at 0 V under `uic` (design notes, failure 57).
 
 ## Layout of the project
 

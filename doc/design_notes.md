@@ -302,6 +302,46 @@ is a change to the plan's fixed-delay read. With the 16 um core and the packed p
 1.62 V up from 116.4 to 134.2 mV. The data lines now carry less capacitance (22 against 26 fF of
 wire, and 16 against 24 um of input gate a side).
 
+### Mismatch weights of the read window
+
+The split at the strobe is set by one timing path a macro (the clock buffers, WLEN, the read NAND,
+the fixed cut and WLON, CSEN, the strobe chain and the replica column with its trip), so a
+mismatch draw moves every bit's split together. `make window-sensitivity` reruns the access
+deck at ss, -40 C, 1.62 V to its first read's strobe once for each of the path's 70 devices, with
+that device's threshold moved 20 mV the weak way through a source in series with its gate, and
+multiplies the split's change by the device's threshold sigma from the kit's mismatch law. Its
+first run (on the circuit of ed153a7) gave a split of 156.70 mV and a root sum of squares of 8.48
+mV. The read NAND's 2/0.15 um pfet carried the largest weight, 5.66 mV (0.53 mV of split a mV,
+10.7 mV of sigma): it starts both the fixed cut and the strobe chain. Then came the CSEN stack
+pfets (2.38 and 1.66 mV), cut_b's nfet (2.11 mV, already 1.5/0.3 for matching) and CSEN's clock
+nfet (1.96 mV). The pfet is now 4/0.3 um, the same W/L with four times the area. Its load on
+read_b makes the cut and the strobe a little later at every corner, which the slow corners gain
+from (split 202.1 against 156.7 mV at ss, -40 C, 154.3 against 130.8 mV at fs, 125 C, 116.9
+against 110.4 mV at ff, 125 C, 1.62 V; access 2.005 against 1.957 ns at ss, -40 C and 1.309
+against 1.267 ns at tt; half-selected swing 666.6 against 664.2 mV at ff, -40 C, 1.98 V; sim
+access at each point, one change on the circuit of ed153a7). With the later fixed cut the replica
+ends the read at ss, -40 C as well, and the second run of the script (on d6992e5, split 210.41
+mV) gives a root sum of squares of 16.58 mV, led by the replica cells:
+
+| Device | W/L (um) | Split per mV of threshold | Threshold sigma | Weight |
+|---|---|---|---|---|
+| replica cell access nfet, each of 2 | 0.5/0.2 | +0.346 | 31.6 mV | 10.92 mV |
+| clkib nfet | 2/0.15 | -0.319 | 11.2 mV | 3.57 mV |
+| replica trip inverter pfet (tracking_sense) | 4/0.15 | +0.441 | 7.6 mV | 3.34 mV |
+| replica clock nfet (tracking_clock_b) | 2/0.15 | +0.223 | 11.2 mV | 2.50 mV |
+| clki pfet | 6/0.15 | -0.257 | 6.2 mV | 1.58 mV |
+| WLEN pfet | 14/0.15 | -0.293 | 4.0 mV | 1.19 mV |
+| CSEN's WLON copy nfet (fixed_wlon) | 3.75/0.15 | -0.102 | 7.2 mV | 0.73 mV |
+| read NAND pfet | 4/0.3 | +0.072 | 5.3 mV | 0.38 mV |
+| the other 62 devices | | | | under 0.6 mV each |
+
+The spread relative to the split went from 5.4% to 7.9% at this point, but the split less six
+sigma is about the same (106 against 111 mV) and the nominal split is higher at every slow point,
+so the 4/0.3 pfet stays. The replica's cells are copies of the array's cell, whose access device
+is the kit's near-minimum 0.5/0.2 um; the sensitivity says that their mismatch now sets the window
+at the cold slow corners, which CI's split_mismatch row (sigma over mean at most 1/6 over its ten
+samples at sf, ss and fs) judges on the whole macro.
+
 ## Column select and data-line precharge
 
 Each CS and CSB line gates 16 switch devices and about 60 fF in all. The column decoder drives CS
