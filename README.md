@@ -58,47 +58,66 @@ behavioural Verilog view.
 
 ## Results
 
-The circuit of commit 152cf20 has the compact periphery (10.12 by 59.92 um), the replica column
-that ends the read's word line, the amplifier's equalisers and its 16.8/0.4 um core, and the
-leaner control block. Its `.ci/run` was started in a clean clone on 2026-12-26, held to four
-cores with `taskset -c 0-3`, and was stopped at the end of the working session after 72 minutes
-of wall time, with its function and offset benches done and 41 of the access bench's 51 runs
-finished (five of them stopped at their first step, design failure 56). The figures below come from
-that run where it got to, and otherwise from the `signoff sim` run named in the row ("sim BENCH
-at COMMIT", one bench at the corner and point given). No complete CI of this circuit exists yet,
-so no verdict is claimed for it. The last complete CI, of the earlier circuit (commit f847619),
-ended in SIGNOFF OPEN for hacsa and SIGNOFF PASS for hacsa_periph. Every macro figure simulates
-the extracted netlist of the drawn periphery.
+The circuit of commit fc24153 has the compact periphery (10.12 by 59.92 um), the replica column
+that ends the read's word line, the amplifier's equalisers and its 16.8/0.4 um core, the faster
+address latches and 3-8 predecoder, the write data gated by WEN and the 4/0.3 um read NAND pfet.
+The table comes from its `.ci/run` in a clean clone with an empty HOME, held to two cores with
+`taskset -c 0,1` ("CI of fc24153"). Every macro figure simulates the extracted netlist of the
+drawn periphery.
 
-| Row | Limit | Worst figure | Where | Run | Status |
-|---|---|---|---|---|---|
-| function_tt: bits read wrong, typical | at most 0 | 0 | tt | CI of 152cf20 | met |
-| function: bits read wrong, every corner | at most 0 | 3 | ss, -40 C: row 16 read after row 15 with the address settled 0.50 ns ahead raised no word line | CI of 152cf20 | **not met**, pending |
-| offset_sigma, offset_sigma_stretch: SA offset sigma, 40 samples | at most 6 mV (stretch 4 mV) | 2.93 mV | sf (tt 2.91, ff 2.86, fs 2.93; ss not reached) | CI of 152cf20 | met at the four corners run |
-| split: split at the strobe, 125 C | at least 60 mV | 123.4 mV | ff, 1.62 V (fs 125.1, sf 143.2, ss 132.8, tt 137.2 mV at 1.62 V) | CI of 152cf20, 125 C points | met where run |
-| access: read access, every corner | at most 4.5 ns | 1.936 ns | ss, -40 C | CI of 152cf20 | no figure at tt, 125 C (the run did not start), pending |
-| access_tt: read access, typical | at most 2.5 ns | 1.253 ns | tt | sim access at 152cf20 | met |
-| write: clock edge to the cell flipping | at most 3 ns | 0.855 ns | ss, 125 C (0.844 ns at ss, -40 C) | CI of 152cf20 | no figure at tt, 125 C (the run did not start), pending |
-| read_mismatch: bits read wrong under mismatch | at most 0 | 0 | sf samples that started (4 of 10 did not); ss and fs, 10 samples each, before the equalisers (sim access at 4d65619) | CI of 152cf20 | no figure for 4 sf samples, pending |
-| power: supply power at 50 MHz | at most 0.6 mW | 0.693 mW (16.51 pJ a read, 11.24 pJ a write) | tt | sim power at 6aeb461 | **not met**, pending |
-| half_select_swing (own): half-selected swing in a read | at most 700 mV | 669.2 mV | ff, -40 C, 1.98 V (707.5 mV before the equalisers and in the HSPICE-compatible mode, sim access at b3c4d37) | CI of 152cf20 | no figure at tt, 125 C (the run did not start), pending |
-| overshoot (own): highest level above VDD of bitlines, data lines and SA nodes | -100 to 100 mV | 93.9 mV | ff, 125 C, 1.98 V | CI of 152cf20 | no figure at tt, 125 C (the run did not start), pending |
-| dl_precharge_after_strobe (own): DPCHB on after SAE is down | at least 0 ns | -0.0017 ns | ff, 125 C, 1.98 V | CI of 152cf20 | **not met**, pending |
-| input_setup_tested, input_hold_tested (own): setup and hold the access bench gives at the pins | at most 0.5 ns | 0.5073 and 0.4814 ns | ss, -40 C; ff, -40 C | CI of 152cf20 | setup **not met**, pending |
-| input_setup_tested_function, input_hold_tested_function (own) | at most 0.5 ns | 0.5026 and 0.4793 ns | ss; ff | CI of 152cf20 | setup **not met**, pending |
-| sense_decision (own): SA decision with 5 mV | at most 0.8 ns | 0.766 ns | ss | sim sense at 6aeb461, SAE loaded by the other seven amplifiers as extracted | met |
-| offset_systematic (own): drawn block's offset, mismatch off | -0.5 to 0.5 mV | -0.39 mV | sf (-0.23 mV at tt) | sim offset of hacsa_periph at 37dc18f | met |
-| offset_sigma_drawn: offset sigma of the drawn block, 20 samples | at most 6 mV | 3.51 mV | tt and sf | signoff run of hacsa_periph at 66d7387 | met |
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| function_tt, function: bits read wrong and rule breaks, checkerboard and inverse | at most 0 | 0 | all five corners | met |
+| offset_sigma, offset_sigma_stretch: SA offset sigma, 40 samples | at most 6 mV (stretch 4 mV) | 3.13 mV | ss (tt 2.91, ff 2.86, sf 2.93, fs 2.93 mV) | met |
+| split: split at the strobe, 125 C | at least 60 mV | 116.9 mV | ff, 1.62 V (fs 154.3, sf 142.3, ss 173.1, tt 156.5 mV at 1.62 V) | met |
+| access: read access, every corner | at most 4.5 ns | 2.005 ns | ss, -40 C | met |
+| access_tt: read access, typical | at most 2.5 ns | 1.309 ns | tt | met |
+| write: clock edge to the cell flipping | at most 3 ns | 0.991 ns | ss, -40 C | met |
+| read_mismatch: bits read wrong under mismatch | at most 0 | 0 | sf, ss and fs, 10 samples each | met |
+| read_snm: cell read SNM | at least 120 mV | 306.5 mV | sf, 125 C | met |
+| read_snm_mismatch: sigma/mean of read SNM, 40 samples | at most 0.1667 | 0.0419 | sf | met |
+| power: supply power at 50 MHz | at most 0.6 mW | 0.718 mW (16.77 pJ a read, 12.00 pJ a write) | tt | **not met**, pending |
+| model_split: model split against the transistors, 125 C | at most 15 % | 13.4 % | sf (ff 12.6, tt 8.1, fs 5.1, ss 1.7 %) | met |
+| model_fail_stretch: model read failure per bit | at most 1e-9 | 1.4e-87 | sf | met |
+| bist_bench, bist_reset, bist_setup_*, bist_hold_*, bist_route: self-test controller | | 0 failures, setup slack 2.084 ns, hold slack 0.182 ns, 0 violations | | met |
+| offset_sigma_drawn: offset sigma of the drawn block, 20 samples (hacsa_periph) | at most 6 mV | 3.32 mV | sf | met |
+| offset_systematic (own): drawn block's offset, mismatch off (hacsa_periph) | -0.5 to 0.5 mV | -0.39 mV | sf (-0.23 mV at tt) | met |
+| write_margin_mismatch (own): sigma/mean of the write margin, 40 samples | at most 0.1667 | 0.0581 | fs, -40 C | met |
+| sense_decision (own): SA decision with 5 mV | at most 0.8 ns | 0.766 ns | ss | met |
+| precharge_equal, precharge_level (own): lines after a 3 ns low phase | at most 1 mV, 50 mV | 0.048 mV, 0.85 mV | tt, -40 C; ss, -40 C | met |
+| latch_close (own): CLK pin to the input latches closed | at most 0.3 ns | 0.245 ns | ss | met |
+| word_line_rules, column_select_rules (own): pulse faults a cycle | at most 0 | 0 | all five corners | met |
+| precharge_lead, precharge_lag, dl_precharge_after_switch (own) | at least 0 ns | 0.108, 0.175, 0.128 ns | ff | met |
+| word_line_cut, switch_cut (own): word line and switch off before the tail falls | at least 0 ns | 0.197, 0.023 ns | ff, 125 C | met |
+| half_select_swing (own): half-selected swing in a read | at most 700 mV | 666.6 mV | ff, -40 C, 1.98 V | met |
+| split_mismatch (own): sigma/mean of the split, 10 samples | at most 0.1667 | 0.0795 | ss (sf 0.068, fs 0.062) | met |
+| overshoot (own): bitlines, data lines and SA nodes above VDD | -100 to 100 mV | 96.7 mV | ff, 125 C, 1.98 V | met |
+| dl_precharge_after_strobe (own): DPCHB on after SAE is down | at least 0 ns | 0.012 ns | ff, 125 C, 1.98 V | met |
+| input_setup_tested, input_hold_tested (own): setup and hold given at the pins | at most 0.5 ns | 0.481, 0.491 ns | ss, -40 C; sf, -40 C | met |
+| input_setup_tested_function, input_hold_tested_function (own) | at most 0.5 ns | 0.483, 0.487 ns | ss | met |
+| init_state_* (own): .ic nodes that lost their level | at most 0 | 0 | every point of every bench | met |
 
-The control bench's rows were met at all five corners (sim control at 7c1ac68: latch closed 0.206 ns
-after the pin at ss, precharge lead 0.108 ns and lag 0.179 ns at ff, DPCHB 0.131 ns after the switch
-at ff, no word-line or select fault), the read SNM was 306.5 mV or more at every point (sim snm at
-7c1ac68), the power bench started and gave 0.693 mW in ngspice's own mode (sim power at 7c1ac68), and
-the planted cell-ratio slip still fails the model's cell check (a 117.9 mV lobe). The other rows
-(write margin and SNM under mismatch, the self-test controller and its flow, the other planted
-faults) were not reached and have no figure on this circuit here. Their figures on the
-earlier circuit are in the CI of f847619. signoff/pending lists every row that is not met, and
-`make pending` prints it.
+The planted faults were all caught: the swapped amplifier gates by LVS, the upward March element
+by the self-test bench, the cell-ratio slip by read_snm and by the model's cell check, and the
+predecoder line held active by word_line_rules. The verdicts were SIGNOFF OPEN for hacsa
+(power is the one row open) and SIGNOFF PASS for hacsa_periph. signoff/pending lists
+what is open, and `make pending` prints it.
+
+The access at tt splits into stages as below (the slowest read of the access run, bit 7, in the
+CI of fc24153; from the decision to Q the six reads of the run alternate between about 0.26 and
+0.30 ns at tt, 0.39 and 0.45 ns at ss):
+
+| Stage | tt, 25 C, 1.8 V | ss, -40 C, 1.62 V |
+|---|---|---|
+| CLK pin to the far word line at 50% | 0.353 ns | 0.521 ns |
+| word line to SAE at 50% | 0.465 ns | 0.764 ns |
+| SAE to the amplifier's decision | 0.187 ns | 0.270 ns |
+| decision to Q at 50% | 0.305 ns | 0.451 ns |
+| read access | 1.309 ns | 2.005 ns |
+
+The targets of 1.0 ns for the access at tt and of 0.25 ns from the decision to Q at tt are not
+reached; the window ahead of the strobe (0.47 ns at tt) is set by the split that the slow corners
+need.
 
 ## Commands
 
@@ -151,21 +170,14 @@ at 0 V under `uic` (design notes, failure 57).
 | rtl/ | the self-test controller (hacsa_bist.sv) and the macro's Verilog view (hacsa_macro.v) |
 | tb/ | the controller's Icarus bench, the faulty-memory wrapper, the reset test and their runner (run.py) |
 | flow/ | the stock OpenROAD flow's configuration and constraints for the controller, and run.py |
-| scripts/ | generators of the regular netlists and the macro benches, the full-deck DRC, the layout picture, the crossing runs, the power split, the run-time table and the datasheet plots |
+| scripts/ | generators of the regular netlists and the macro benches, the full-deck DRC, the layout picture, the crossing runs, the power split, the read window's mismatch weights, the run-time table and the datasheet plots |
 | signoff/ | hacsa.toml and hacsa_periph.toml (the project's rows and benches), the two limits files (the specification's rows), pending |
 | tests/ | unit tests of the Python that measures; tests/cases holds their inputs, tests/faults the planted faults |
 | doc/ | datasheet.md with its plots, design_notes.md (sizing, figures and every design failure), design_review.rst (review findings and what covers them), the layout picture |
 
 ## Run time
 
-The run time of the current circuit has not been measured. Its `.ci/run` (commit 152cf20, four
-cores) was stopped after 72 minutes of wall time with its function and offset benches done and 41
-of the 51 access runs finished, and its CPU time was not recorded. The access deck now integrates
-with Gear, which took the access run at tt from 1,275 to 1,792 time points (design notes, failure
-54), so the figures below, from the earlier circuit, no longer stand for it, and the 180
-CPU-minute budget is very likely exceeded. signoff/pending carries the budget as ci_run_time.
-
-Measured in the `.ci/run` of commit f847619 in a clean clone on 2026-12-26, with an empty HOME,
+Measured in the `.ci/run` of commit fc24153 in a clean clone on 2026-12-26, with an empty HOME,
 held to two cores with `taskset -c 0,1` (this machine has 8; the project's machines have 2, and
 signoff starts as many runs at once as it is given cores), with `/usr/bin/time -v` around the
 whole run and `scripts/run_times.py` over signoff's output folders. Nothing else ran on those two
@@ -173,29 +185,40 @@ cores.
 
 | Bench | Runs | Minutes, run folders | Transient time points | Most in one run |
 |---|---|---|---|---|
-| access | 51 | 71.5 | 60,929 | 1,375 |
-| function | 5 | 45.6 | 38,376 | 8,582 |
-| offset (200 in hacsa.toml, 42 in hacsa_periph.toml) | 242 | 17.1 | | |
-| model (one a corner, each with its block runs, sense searches and access deck) | 5 | 13.7 | | |
-| control | 5 | 3.4 | 2,848 | 642 |
-| bist_flow (the stock OpenROAD flow) | 1 | 2.3 | | |
-| power | 1 | 1.9 | 1,647 | 1,647 |
-| snm | 90 | 1.7 | | |
-| write_margin | 80 | 0.9 | | |
-| sense, bist, bist_reset | 3 | 0.2 | | |
-| planted faults (control 5, snm 10, bist 1, builds and the model's cell check) | 20 | 10.6 | 2,852 | 644 |
+| access | 51 | 83.3 | 65,836 | 1,450 |
+| function | 5 | 50.1 | 39,737 | 8,760 |
+| model | 5 | 12.6 |  |  |
+| offset | 200 | 9.6 |  |  |
+| write_margin | 80 | 4.7 |  |  |
+| control | 5 | 4.1 | 2,920 | 647 |
+| power | 1 | 1.9 | 1,724 | 1,724 |
+| snm | 90 | 1.5 |  |  |
+| bist_flow | 1 | 1.4 |  |  |
+| sense | 1 | 0.1 |  |  |
+| bist | 1 | 0.0 |  |  |
+| bist_reset | 1 | 0.0 |  |  |
+| planted faults | 20 | 11.6 | | |
+| hacsa_periph configuration (offset, faults) | 43 | 2.3 | | |
 
 | Whole `.ci/run` | |
 |---|---|
-| wall time | 83 min 30 s |
-| user + system CPU | 160 min 35 s + 2 min 30 s = 163 CPU-minutes (budget 180) |
-| largest process | 2,345,868 kB resident (one whole-macro ngspice run) |
+| wall time | 1:30:23 (h:mm:ss) |
+| user + system CPU | 172.5 + 3.9 = 176.4 CPU-minutes (budget 180) |
+| largest process | 2,568,168 kB resident (one whole-macro ngspice run) |
+| verdicts | SIGNOFF OPEN for hacsa, SIGNOFF PASS for hacsa_periph |
+
+The `.ci/run` of the same circuit at d6992e5, in ngspice's hsa mode (the mode that signoff sets)
+and with the offset bench's 40 samples at ss stopping early, took 180.9 CPU-minutes (10,621 s user
+and 230 s system, 91 minutes of wall time), over the budget: its access runs took 87.1 minutes for
+65,836 time points and its function runs 53.4 minutes for 39,737, against 71.5 and 45.6 minutes for
+60,929 and 38,376 points in the CI of f847619, which ran in the hs mode. The configuration and the
+model's block runs are back in the hs mode, which reads the kit's binned models faster (design
+notes, failure 30). Ngspice's own mode, which the configuration used for a while, took about four
+minutes of CPU to read the macro against 12 s (design notes, failure 57).
 
 A run folder's minutes run from its command file to the last write of its log, so they count a
-run's waits as well. The access and function benches are three quarters of the budget, and the
-model, the self-test controller and its flow added 16 minutes to the 153 CPU-minutes of the CI of
-0107bbc. The earlier CI of 5a608ab took 556 CPU-minutes, on all 8 cores. Three changes brought it
-down without dropping a row, corner, sample or check: ngspice's KLU solver in place of its
-default Sparse 1.3, device bypass in the macro decks, and a 25 ps largest step in the offset
-trials. The design notes (Run time) compare each change's figures and CPU.
-
+run's waits as well. The access and function benches are three quarters of the budget. The earlier
+CI of 5a608ab took 556 CPU-minutes, on all 8 cores. Three changes brought it down without dropping
+a row, corner, sample or check: ngspice's KLU solver in place of its default Sparse 1.3, device
+bypass in the macro decks, and a 25 ps largest step in the offset trials. The design notes (Run
+time) compare each change's figures and CPU.

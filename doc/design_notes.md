@@ -1091,6 +1091,22 @@ which also makes signoff start two runs at a time.
     0.03 mV at ff, 125 C, 1.98 V, and the write took 0.543 ns at ff, 125 C against 0.474 ns (sim
     access at each point, on 6806108 with the gate).
 
+61. In the `.ci/run` of d6992e5 all 40 offset searches at ss stopped with "Q ended at 0.001 V after
+    the amplifier read one": since the bench loads SAE with the other seven amplifiers' 340 fF
+    (6aeb461), Q of a decision at the search limit had not settled by the trials' 2.8 ns stop at
+    ss (fire edge at 1.2 ns; in the sense bench at ss, -40 C, 1.62 V Q comes 1.075 ns after SAE with
+    5 mV). The earlier partial CI had not reached ss, and the sim runs had been at tt and sf. The strict trials at the search limits, which check Q, now run to
+    3.6 ns; the other trials keep 2.8 ns (sim offset at ss with three samples after the change: no
+    stop, sigma 5 mV over the three).
+
+62. The same `.ci/run` took 180.9 CPU-minutes on two cores, over the 180 of the budget: its
+    access runs took 87.1 minutes for 65,836 time points against 71.5 minutes for 60,929 in the CI
+    of f847619. That run read the kit in the hsa mode that signoff sets; f847619's configuration
+    set the hs mode, which reads the binned models faster (failure 30), and the configuration and
+    the model's block runs set it again. All 21 access points without samples, the five tt points
+    and the eleven sf, 125 C, 1.62 V runs started in the hs mode with the start of failure 57
+    (copies that stop after 50 ps). The offset bench keeps the hsa mode it sets for itself.
+
 ## Notes on the plan
 
 - The kit's combined models give the pfet_01v8 mismatch no geometry factor, so a 0.42/0.15 pfet
