@@ -21,8 +21,9 @@ RELEASE_NS = 0.2
 FIRE_NS = 1.2
 STOP_NS = 2.8
 # The strict trials at the search limits also check that Q followed the decision. With SAE loaded
-# by the other seven amplifiers (340 fF), Q of a 5 mV decision settles about 1.5 ns after the fire
-# edge at ss, -40 C, 1.62 V, after STOP_NS, so those trials run on to STRICT_STOP_NS.
+# by the other seven amplifiers (340 fF), Q of a decision at the search limit had not settled by
+# STOP_NS at ss in the CI of d6992e5 (design notes, failure 61), so those trials run on to
+# STRICT_STOP_NS.
 STRICT_STOP_NS = 3.6
 STEP_NS = 0.01
 # Largest time step. With 10 ps (the default for a 10 ps print step) a trial took 0.42 s of CPU

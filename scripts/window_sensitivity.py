@@ -25,9 +25,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import kit  # noqa: E402
+from power_split import SPICEINIT  # noqa: E402  the settings of signoff's runs, as the power split uses
 
 SHIFT_MV = 20.0
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hs\n"
 FIRST_READ_NS = 10.0   # the access bench's first read, at its source clock edge
 STOP_NS = 12.5         # past that read's strobe at every corner
 
