@@ -101,7 +101,7 @@ At tt, 25 C, 1.8 V and 50 MHz with reads and writes alternating, the macro draws
 
 ## Read failure probability
 
-The read-path model (model/read_path.py) predicts the split at the strobe from block runs of the cell, the column, the switch and the control path, and sets it against the sense amplifier's offset and noise and the cell's read stability. Its split agrees with the transistor-level access run at every corner within 1.9%. The noise is an estimate from .noise at the decision bias, because ngspice has no periodic noise analysis.
+The read-path model (model/read_path.py) predicts the split at the strobe from block runs of the cell, the column, the switch and the control path, and sets it against the sense amplifier's offset and noise and the cell's read stability. Its split is compared with the transistor-level access run at each corner in the table below. The noise is an estimate from .noise at the decision bias, because ngspice has no periodic noise analysis.
 
 | Corner, 125 C | Supply | Model split | Transistor split | Error | Offset sigma (model) | Noise (estimate) | Read failure per bit |
 |---|---|---|---|---|---|---|---|
